@@ -1,0 +1,1 @@
+"""IKAT brown-out monitor: measurement and model code."""

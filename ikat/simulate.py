@@ -1,0 +1,60 @@
+"""ngspice runs of the whole monitor"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+from . import raw
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "ikat_top.spice"
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|"
+                    r"interrupted due to error|^Undefined parameter|Unable to open|no such command")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setting:
+    """The corner as signoff hands it to a command bench."""
+
+    def __init__(self, environment=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environment.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+        self.corner = environment.get("SIGNOFF_CORNER", "")
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.temp = float(environment["SIGNOFF_TEMP"])
+        self.vcore = float(environment.get("SIGNOFF_VCORE", "1.2"))
+        self.runs = 0
+
+
+def run(setting, body, name, temp=None, vdd=None):
+    """Simulate body after the corner's header and cells, and return the raw file's last plot."""
+    setting.runs += 1
+    stem = setting.folder / f"{setting.runs:02d}_{name}"
+    lines = [f"* {name}", f".include {setting.header}", f".include {setting.netlist}", f".include {TOP}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    deck = stem.with_suffix(".sp")
+    deck.write_text("\n".join(lines + [body, ".end", ""]))
+    log = stem.with_suffix(".log")
+    rawfile = stem.with_suffix(".raw")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", "-r", str(rawfile), str(deck)], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=setting.folder)
+    text = log.read_text(errors="replace")
+    errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
+    if done.returncode or errors:
+        raise SimulationError(f"{deck.name}: {errors[0] if errors else f'exit code {done.returncode}'}; see {log}")
+    if temp is not None and f"TEMP = {float(temp):f}" not in text:
+        raise SimulationError(f"{deck.name} did not run at {temp} C; see {log}")
+    return raw.last(rawfile)

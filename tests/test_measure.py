@@ -1,0 +1,149 @@
+"""Trip measurement and raw reader tests"""
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ikat import measure, raw, trim
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# Measurement on waveforms with known answers
+
+def test_crossing_of_a_ramp():
+    time = np.linspace(0.0, 1e-3, 101)
+    signal = 1.2 - 300.0 * time
+    assert measure.crossing(time, signal, 1.080, "fall") == pytest.approx(0.4e-3, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 1.080, "rise")
+
+
+def test_crossing_picks_the_edge_asked_for():
+    time = np.linspace(0.0, 4.0, 401)
+    signal = np.where(time < 1.0, 0.0, np.where(time < 3.0, 1.0, 0.0))
+    assert measure.crossing(time, signal, 0.5, "rise") == pytest.approx(0.995, abs=0.006)
+    assert measure.crossing(time, signal, 0.5, "fall") == pytest.approx(2.995, abs=0.006)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 0.5, "fall", start=3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 0.5, "down")
+
+
+def test_trip_reads_the_rail_not_the_time():
+    time = np.linspace(0.0, 2e-3, 2001)
+    rail = 1.2 - 100.0 * time
+    output = np.where(rail > 1.0813, rail, 0.0)
+    fall = measure.trip(time, rail, output, "fall")
+    assert fall == pytest.approx(1.0813, abs=2e-4)
+    assert abs(fall - 2 * 1.0813) > 0.5 and abs(fall + 1.0813) > 1.0
+
+
+def test_rising_trip_after_a_turn():
+    time = np.linspace(0.0, 2.0, 4001)
+    rail = np.where(time < 1.0, 1.2 - 0.3 * time, 0.9 + 0.3 * (time - 1.0))
+    low = np.where(time < 1.0, rail < 1.080, rail < 1.105)
+    output = np.where(low, 0.0, rail)
+    assert measure.trip(time, rail, output, "fall") == pytest.approx(1.080, abs=2e-4)
+    assert measure.trip(time, rail, output, "rise", start=1.0) == pytest.approx(1.105, abs=2e-4)
+
+
+def test_delay_from_trigger_to_output():
+    time = np.linspace(0.0, 10e-6, 10001)
+    trigger = np.where(time < 2e-6, 1.2, 1.0)
+    output = np.where(time < 3.5e-6, 1.0, 0.0)
+    assert measure.delay(time, trigger, 1.1, "fall", output, 0.5, "fall") == pytest.approx(1.5e-6, abs=2e-9)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([3.0, -7.0, 5.0]) == -7.0
+    assert measure.worst([5.0, -7.0, 3.0]) == -7.0
+    assert measure.worst([-2.0, 9.0]) == 9.0
+    assert measure.worst([9.0, -2.0]) == 9.0
+    assert measure.spread([1.081, 1.077, 1.079]) == pytest.approx(0.004)
+    assert measure.spread([1.077, 1.081]) == pytest.approx(0.004)
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.0, float("nan")])
+
+
+# Trim search on a known monotonic trip curve
+
+def test_search_finds_the_nearest_code_both_ways():
+    def curve(offset):
+        return lambda code: 0.976 + 0.0065 * code + offset
+
+    for offset, expected in ((0.0, 16), (0.004, 15), (-0.004, 17), (0.0030, 16), (-0.0030, 16)):
+        trip = curve(offset)
+        code, measured = trim.search(lambda code: trip(code) < trim.TARGET, trip)
+        assert code == expected, (offset, measured)
+
+
+def test_search_checks_neighbours_of_an_uneven_step():
+    steps = [0.0065] * 31
+    steps[15] = 0.012
+    table = np.concatenate(([0.976], 0.976 + np.cumsum(steps)))
+
+    def trip(code):
+        return float(table[code])
+
+    code, _ = trim.search(lambda code: trip(code) < trim.TARGET, trip)
+    assert code == int(np.argmin(np.abs(table - trim.TARGET)))
+
+
+# Raw files written by ngspice
+
+@pytest.fixture(scope="module")
+def ramp_raw(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("ramp")
+    paths = {}
+    for kind in ("binary", "ascii"):
+        path = folder / f"ramp_{kind}.raw"
+        environment = {"SPICE_ASCIIRAWFILE": "1" if kind == "ascii" else "0"}
+        done = subprocess.run(["ngspice", "-b", "-r", str(path), str(CASES / "ramp.sp")], capture_output=True, text=True,
+                              cwd=folder, env={**__import__("os").environ, **environment})
+        assert done.returncode == 0, done.stdout + done.stderr
+        paths[kind] = path
+    return paths
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_raw_ramp_crossings(ramp_raw, kind):
+    plot = raw.last(ramp_raw[kind])
+    assert {"time", "v(rail)", "v(out)"} <= set(plot)
+    assert measure.crossing(plot["time"], plot["v(rail)"], 1.080, "fall") == pytest.approx(1.2e-3, rel=1e-6)
+    assert measure.trip(plot["time"], plot["v(rail)"], plot["v(out)"], "fall") == pytest.approx(1.05, abs=2e-4)
+
+
+def test_truncated_raw_fails(ramp_raw, tmp_path):
+    data = ramp_raw["binary"].read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) - 100])
+    with pytest.raises(raw.RawError):
+        raw.read(cut)
+    cut.write_bytes(data[:200])
+    with pytest.raises(raw.RawError):
+        raw.read(cut)
+
+
+def test_garbled_raw_fails(ramp_raw, tmp_path):
+    text = ramp_raw["ascii"].read_text()
+    bad = tmp_path / "bad.raw"
+    bad.write_text(text.replace("No. Points:", "No. Points: many #"))
+    with pytest.raises(raw.RawError):
+        raw.read(bad)
+    lines = text.split("\n")
+    middle = len(lines) - 20
+    lines[middle] = "\tgarbage"
+    bad.write_text("\n".join(lines))
+    with pytest.raises(raw.RawError):
+        raw.read(bad)
+    empty = tmp_path / "empty.raw"
+    empty.write_text("")
+    with pytest.raises(raw.RawError):
+        raw.read(empty)
