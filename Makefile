@@ -17,6 +17,7 @@ $(PYTHON):
 # Generated netlists and the strings typed into hand-written ones
 netlists:
 	python3 scripts/gen_divider.py
+	python3 scripts/gen_bgcore.py
 	python3 scripts/gen_strings.py
 
 # Tests of the measurement code

@@ -1,0 +1,60 @@
+* ikat_ea bandgap error amplifier
+
+.subckt ikat_ea vddio vss inp inn out ib
+
+* Bias mirror from ib
+xmbias ib ib vddio vddio sg13_hv_pmos w=4u l=8u
+* 1.0 uA tail, same size as the diode
+xmtail tail ib vddio vddio sg13_hv_pmos w=4u l=8u
+* 0.5 uA into the sink diode
+xmfeedn bn ib vddio vddio sg13_hv_pmos w=2u l=8u
+* 0.25 uA into the cascode gate diode
+xmfeedc cn ib vddio vddio sg13_hv_pmos w=1u l=8u
+
+* Sink and cascode gate bias
+xmbn bn bn vss vss sg13_hv_nmos w=3u l=40u
+* narrow and long to lift cn about 0.55 V above the fold nodes
+xmcn cn cn vss vss sg13_hv_nmos w=0.5u l=40u
+* 0.25 uA through a narrow PMOS diode, about 1.4 V below VDDIO
+xmsinkp cp bn vss vss sg13_hv_nmos w=1.5u l=40u
+xmcp cp cp vddio vddio sg13_hv_pmos w=0.5u l=20u
+
+* Input pair, weak inversion, 200 um2 each for about 0.45 mV sigma
+* Bulk on the tail keeps the pair saturated with inputs down to 0.45 V.
+xm1 f1 inp tail tail sg13_hv_pmos w=40u l=5u
+xm2 f2 inn tail tail sg13_hv_pmos w=40u l=5u
+
+* Folding sinks, 1.0 uA each, strong inversion and 240 um2 to keep their offset share low
+xmn1 f1 bn vss vss sg13_hv_nmos w=6u l=40u
+xmn2 f2 bn vss vss sg13_hv_nmos w=6u l=40u
+
+* Cascodes, 0.5 uA each
+xmc1 m1 cn f1 vss sg13_hv_nmos w=4u l=2u
+xmc2 o1 cn f2 vss sg13_hv_nmos w=4u l=2u
+
+* Cascoded load mirror, output on the inn side so that inp is non-inverting at o1
+* Long devices for a low offset share; the driver matches their overdrive.
+xmp3 p3 m1 vddio vddio sg13_hv_pmos w=4u l=16u
+xmp4 p4 m1 vddio vddio sg13_hv_pmos w=4u l=16u
+xmpc3 m1 cp p3 vddio sg13_hv_pmos w=4u l=2u
+xmpc4 o1 cp p4 vddio sg13_hv_pmos w=4u l=2u
+
+* Class-A driver, 10 times the load mirror W/L for about 5 uA at equal gate voltage
+xmdrive out o1 vddio vddio sg13_hv_pmos w=10u l=4u
+
+* Miller compensation, 1 pF for a unity gain near 0.1 MHz
+* No nulling resistor, because the right-half-plane zero sits near 5 MHz.
+xcc out o1 cap_cmim w=26u l=26u
+
+* Hold the driver gate to VDDIO during a supply ramp to limit vbg overshoot
+xcramp vddio o1 cap_cmim w=18u l=18u
+
+* Wire loads
+xwo1 o1 vss cparasitic c=10f
+xwm1 m1 vss cparasitic c=5f
+xwf1 f1 vss cparasitic c=5f
+xwf2 f2 vss cparasitic c=5f
+xwtail tail vss cparasitic c=5f
+xwout out vss cparasitic c=10f
+
+.ends ikat_ea
