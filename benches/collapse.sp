@@ -1,11 +1,12 @@
 core rail collapsing to 0.6 V at 1 V/us
 .include ../spice/ikat_top.spice
-.param vdd=3.3 vcore=1.2 floor=0.6 edge=1e-6 late=1.03
+.param vdd=3.3 vcore=1.2 vlow=0.6 per_volt=1e-6
 
 * supplies, VDDIO ramped from zero, rail falls through 10 Ohm
 vdd vddio_src 0 pwl(0 0 10u {vdd})
 rdd vddio_src vddio 1
-vcore vcore_src 0 pwl(0 {vcore} 300u {vcore} {300u+(vcore-floor)*edge} {floor} 320u {floor})
+cdd vddio 0 100n
+vcore vcore_src 0 pwl(0 {vcore} 300u {vcore} {300e-6+(vcore-vlow)*per_volt} {vlow} 320u {vlow})
 rcore vcore_src vcore 10
 
 * mid trim code

@@ -5,6 +5,7 @@ core rail ramp with VDDIO up and FORCE held at 0.7 V
 * VDDIO up first, then VCORE ramped over 1 ms from zero
 vdd vddio_src 0 pwl(0 0 10u {vdd})
 rdd vddio_src vddio 1
+cdd vddio 0 100n
 vcore vcore_src 0 pwl(0 0 300u 0 1300u {vcore} 1400u {vcore})
 rcore vcore_src vcore 10
 

@@ -5,6 +5,7 @@ VDDIO ramps and sag with the core rail held below the trip
 * VDDIO: 10 us ramp, off, 1 ms ramp, sag to 1.5 V
 vdd vddio_src 0 pwl(0 0 10u {vdd} 250u {vdd} 260u 0 300u 0 1300u {vdd} 1500u {vdd} 1510u 1.5 1560u 1.5 1570u {vdd} 1800u {vdd})
 rdd vddio_src vddio 1
+cdd vddio 0 100n
 vcore vcore_src 0 {vheld}
 rcore vcore_src vcore 10
 

@@ -5,6 +5,7 @@ startup from a 10 us VDDIO ramp
 * supplies, VDDIO ramped from zero
 vdd vddio_src 0 pwl(0 0 10u {vdd})
 rdd vddio_src vddio 1
+cdd vddio 0 100n
 vcore vcore_src 0 {vcore}
 rcore vcore_src vcore 10
 

@@ -7,7 +7,7 @@ SLOW_SLOPE = 10.0      # V/s, measuring ramp, so the comparator lags by well und
 WINDOW = (0.005, 0.015)  # V, measuring window on the near and far side of the bracket
 LOW_RAIL = 0.93
 MID_CODE = 16
-POWER_UP = 200e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
+POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 
 
 def bits(code):
@@ -23,6 +23,7 @@ def fixture(code, rail, end, step="1u", force_en=0, longest="2u"):
         "* supplies through their source impedance, VDDIO ramped from zero",
         "vdd vddio_src 0 pwl(0 0 10u {vdd})",
         "rdd vddio_src vddio 1",
+        "cdd vddio 0 100n",
         f"vcore vcore_src 0 pwl({points})",
         "rcore vcore_src vcore 10",
         "* static pins",

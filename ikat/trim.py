@@ -47,7 +47,10 @@ def main():
         print(f"trim: chose code {code}; holding it at {setting.temp:g} C", flush=True)
         falls = []
         for vdd in SUPPLIES:
-            fall, _ = monitor.trips(setting, code, setting.temp, vdd, rising=False)
+            if setting.temp == SEARCH_TEMP and vdd == SEARCH_VDD:
+                fall = measured[code]
+            else:
+                fall, _ = monitor.trips(setting, code, setting.temp, vdd, rising=False)
             print(f"trim: {vdd:g} V trips at {fall * 1e3:.2f} mV", flush=True)
             falls.append(fall)
     except (simulate.SimulationError, measure.MeasureError) as error:
