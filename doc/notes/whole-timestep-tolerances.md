@@ -1,5 +1,5 @@
-# Whole-monitor runs stopped at the comparator's decision
+# Whole-monitor runs stalled at events
 
-At tt and -40 C the trim bench's slow ramp stopped with "Timestep too small" on the bias block's sense npn (xq1) at exactly the moment the comparator decided, 1.282 ms into the run. The same deck stopped at the same time with itl4=100 and with method=trap, and a little earlier with gmin=1e-10.
+Whole-monitor transients stopped with "Timestep too small" at the comparator's decisions and, at slow_cold, during the VDDIO ramp. ngspice named an npn13G2 of the bias or the bandgap core each time (xq1, xq3a, xq4, xq2_0), but nothing moved in those blocks at that moment. The stall moved to another event, or went away, when the largest step, the cell netlist or the end time of the run changed, and it stayed with itl4=100, method=trap, maxord=2 and reltol=1e-3.
 
-The run completed with abstol=1e-10 and vntol=1e-5, which are now in the spice options of every bench, and it gave a falling trip of 1077.5 mV. With reltol at 1e-4 these tolerances are far below the 0.1 mV resolution that a trip needs at the rail, since the tap sits at about 0.6 V and carries 1 uA.
+Three changes were made. VDDIO in every bench now has 100 nF of board decoupling behind its 1 Ohm, because the pin had only the blocks' own few picofarads and the stalls often named that node. The spice options take abstol=1e-10 and vntol=1e-5, which are far below the 0.1 mV that a trip needs at the rail. The Python benches repeat a run that stalls with a largest step of 0.7 and then 0.45 times the first, and print each repeat in their log, and a third stall fails the run. The decks that signoff runs directly have no such repeat.
