@@ -26,7 +26,7 @@ test: venv netlists
 
 # Whole sign-off, as CI runs it
 check: test
-	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Whole circuit at typical: trip, hysteresis and current
