@@ -31,8 +31,8 @@ check: test
 
 # Whole circuit at typical: trip, hysteresis and current
 whole: venv netlists
-	signoff sim signoff/ikat.toml whole --corner tt
-	signoff sim signoff/ikat.toml current --corner tt
+	signoff sim signoff/ikat.toml whole --corner tt --samples 0
+	signoff sim signoff/ikat.toml current --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -30,7 +30,8 @@ First review
    * - R2
      - A bandgap set to 1.2 V drifts +0.37 mV/K, +33 mV at 125 C after trim.
      - serious
-     - vbg near the npn13G2 zero-TC point (about 1.09 V), vref tapped at 0.550.
+     - vbg at the npn13G2 zero-TC point, which the card's TNF moves from the
+       expected 1.09 V to 1.043 V (R2/R1 of 7.53); vref tapped at 0.5754.
      - trip_after_trim at -40, 27 and 125 C at every corner; the reference
        bench prints vbg and vref at each temperature.
    * - R3
@@ -38,8 +39,10 @@ First review
      - serious
      - ready needs VDDIO above 2.6 V with hysteresis, bias current and a settle
        timer, restarted by a VDDIO drop.
-     - vddio_sequencing (10 us and 1 ms ramps and a sag to 1.5 V with VCORE at
-       1.00 V) and ready_after_settle, at every corner.
+     - vddio_sequencing (10 us and 1 ms ramps, a 10 us fall and a sag to
+       1.5 V with VCORE at 1.00 V) and ready_after_settle, at every corner.
+       vddio_sequencing fails so far: a fast VDDIO fall pulls vref down before
+       ready falls (pending).
    * - R4
      - A cross-coupled up shifter has no defined state without VCORE, so FORCE
        can replace the tap while VCORE rises.
