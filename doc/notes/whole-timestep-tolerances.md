@@ -4,4 +4,4 @@ Whole-monitor transients stopped with "Timestep too small" at the comparator's d
 
 Three changes were made. VDDIO in every bench now has 100 nF of board decoupling behind its 1 Ohm, because the pin had only the blocks' own few picofarads and the stalls often named that node. The spice options take abstol=1e-10 and vntol=1e-5, which are far below the 0.1 mV that a trip needs at the rail. The Python benches repeat a run that stalls with a largest step of 0.7 and then 0.45 times the first, and print each repeat in their log, and a third stall fails the run. The decks that signoff runs directly have no such repeat.
 
-The repeats were not enough: in the first whole run of signoff, seven of the ten whole-bench points stalled three times. A stalled bracket at tt passed with pivrel=0.1, and so did the stalled brackets at slow_cold 27 C and fast_hot -40 C, while klu stalled later. The stalls were an ill-conditioned matrix at events, with picofarad nodes beside the 100 nF decoupling and the 1 pF cmim series resistors of 55 mOhm, so the sparse solver's pivots had to be chosen more strictly. pivrel=0.1 is now in the spice options of every bench.
+The repeats were not enough: in the first whole run of signoff, seven of the ten whole-bench points stalled three times. A stalled bracket at tt passed with pivrel=0.1, and so did the stalled brackets at slow_cold 27 C and fast_hot -40 C, while klu stalled later. Since a stricter pivot choice of the sparse solver cures them, the stalls point to an ill-conditioned matrix at events rather than to the step sequence. pivrel=0.1 is now in the spice options of every bench.
