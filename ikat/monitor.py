@@ -8,6 +8,7 @@ WINDOW = (0.005, 0.015)  # V, measuring window on the near and far side of the b
 LOW_RAIL = 0.93
 MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
+RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
 
 def bits(code):
@@ -16,12 +17,18 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def fixture(code, rail, end, step="1u", force_en=0, longest="2u"):
-    """The monitor with its supplies, pins and next-stage loads; rail is a list of (time, volts)."""
+def fixture(code, rail, end, step="1u", force_en=0, attempt=0):
+    """The monitor with its supplies, pins and next-stage loads; rail is a list of (time, volts).
+
+    A repeated attempt moves the power-up ramps and the largest step a little, since ngspice can
+    stall on an event that another step sequence passes.
+    """
+    rail = [rail[0], (rail[1][0] + 5e-6 * attempt, rail[1][1]), *rail[2:]]
     points = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in rail)
+    longest = 2e-6 * (1.0, 0.8, 0.6)[attempt]
     lines = [
-        "* supplies through their source impedance, VDDIO ramped from zero",
-        "vdd vddio_src 0 pwl(0 0 10u {vdd})",
+        "* supplies through their source impedance, both ramped from zero after an operating point at zero",
+        f"vdd vddio_src 0 pwl(0 0 {10e-6 + 3e-6 * attempt:.9g} {{vdd}})",
         "rdd vddio_src vddio 1",
         "cdd vddio 0 100n",
         f"vcore vcore_src 0 pwl({points})",
@@ -42,9 +49,13 @@ def fixture(code, rail, end, step="1u", force_en=0, longest="2u"):
         "xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u",
         "xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
         ".save v(vcore) v(por_n) v(cmp_raw)",
-        f".tran {step} {end:.9g} 0 {longest} uic",
+        f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
     return "\n".join(lines)
+
+
+def attempts(code, rail, end, **settings):
+    return lambda attempt: fixture(code, rail, end, attempt=attempt, **settings)
 
 
 def ramp(points, target, slope):
@@ -60,8 +71,8 @@ def hold(points, seconds):
 
 
 def powered(start):
-    """Rail points for the power-up with the rail held at start."""
-    return [(0.0, start), (POWER_UP, start)]
+    """Rail points for the power-up: both rails rise from zero, the core rail to start."""
+    return [(0.0, 0.0), (RAIL_RISE, start), (POWER_UP, start)]
 
 
 def _good_at_start(plot, output="por_n"):
@@ -78,7 +89,7 @@ def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False)
     ramp(points, LOW_RAIL, FAST_SLOPE)
     turn = hold(points, 10e-6)[-1][0]
     ramp(points, LOW_RAIL + 0.3, FAST_SLOPE)
-    deck = fixture(code, points, points[-1][0], force_en=int(test_mode))
+    deck = attempts(code, points, points[-1][0], force_en=int(test_mode))
     plot = simulate.run(setting, deck, f"bracket_code{code}", temp, vdd)
     _good_at_start(plot, output)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
@@ -98,7 +109,7 @@ def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_
     if rising:
         ramp(points, rise - far, FAST_SLOPE)
         ramp(points, rise + near, SLOW_SLOPE)
-    deck = fixture(code, points, points[-1][0], force_en=int(test_mode))
+    deck = attempts(code, points, points[-1][0], force_en=int(test_mode))
     plot = simulate.run(setting, deck, f"trip_code{code}", temp, vdd)
     _good_at_start(plot, output)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
@@ -113,7 +124,7 @@ def good_at(setting, code, volts, temp=None, vdd=None):
     points = powered(setting.vcore)
     ramp(points, volts, FAST_SLOPE)
     hold(points, 60e-6)
-    plot = simulate.run(setting, fixture(code, points, points[-1][0]), f"state_code{code}", temp, vdd)
+    plot = simulate.run(setting, attempts(code, points, points[-1][0]), f"state_code{code}", temp, vdd)
     _good_at_start(plot)
     return bool(plot["v(por_n)"][-1] > 0.5 * plot["v(vcore)"][-1])
 
@@ -125,7 +136,7 @@ def reset_delay(setting, code, below=0.050, edge=1e-6):
     points = powered(setting.vcore)
     ramp(points, target, (setting.vcore - target) / edge)
     hold(points, 20e-6)
-    plot = simulate.run(setting, fixture(code, points, points[-1][0], step="10n"), f"response_code{code}")
+    plot = simulate.run(setting, attempts(code, points, points[-1][0], step="10n"), f"response_code{code}")
     _good_at_start(plot)
     time, rail, out = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
     began = measure.crossing(time, rail, target + 1e-4, "fall")

@@ -10,8 +10,6 @@ from . import raw
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "ikat_top.spice"
 STALL = "timestep too small"
-RETRY_STEPS = (1.0, 0.7, 0.45)
-TRAN = re.compile(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)( uic)?$")
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|^Undefined parameter|Unable to open|no such command")
 
@@ -38,27 +36,21 @@ class Setting:
         self.runs = 0
 
 
-def run(setting, body, name, temp=None, vdd=None):
+def run(setting, body, name, temp=None, vdd=None, attempts=3):
     """Simulate body after the corner's header and cells, and return the raw file's last plot.
 
-    ngspice can stall on an event that a slightly different step sequence passes, so a run that stops
-    with 'timestep too small' is repeated with a smaller largest step before it counts as failed.
+    body is the deck's text, or a function of the attempt number that returns it. ngspice can stall
+    on an event that another step sequence passes, so a run that stops with 'timestep too small'
+    is repeated with the next attempt's text before it counts as failed.
     """
-    match = TRAN.search(body)
-    for attempt in range(len(RETRY_STEPS)):
+    for attempt in range(attempts):
+        text = body(attempt) if callable(body) else body
         try:
-            return _run_once(setting, body, f"{name}_try{attempt}" if attempt else name, temp, vdd)
+            return _run_once(setting, text, f"{name}_try{attempt}" if attempt else name, temp, vdd)
         except SimulationError as error:
-            if STALL not in str(error).lower() or not match or attempt + 1 == len(RETRY_STEPS):
+            if STALL not in str(error).lower() or attempt + 1 == attempts:
                 raise
-            longest = f"{float(_seconds(match[3])) * RETRY_STEPS[attempt + 1]:.4g}"
-            print(f"simulate: {name} stalled; repeating with a largest step of {longest} s", flush=True)
-            body = TRAN.sub(lambda found: f".tran {found[1]} {found[2]} 0 {longest}{found[4] or ''}", body, count=1)
-
-
-def _seconds(word):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return float(word[:-1]) * scales[word[-1]] if word[-1] in scales else float(word)
+            print(f"simulate: {name} stalled; repeating it as attempt {attempt + 1}", flush=True)
 
 
 def _run_once(setting, body, name, temp, vdd):

@@ -17,23 +17,20 @@ class Recorder:
         return {"time": [0.0]}
 
 
-BODY = "v1 a 0 1\n.tran 1u 0.001 0 2u uic"
-
-
-def test_stall_is_repeated_with_smaller_steps(monkeypatch):
+def test_stall_is_repeated_with_the_next_attempt(monkeypatch):
     recorder = Recorder(["x.sp: doAnalyses: TRAN:  Timestep too small; see x.log"] * 2)
     monkeypatch.setattr(simulate, "_run_once", recorder)
-    assert simulate.run(None, BODY, "case") == {"time": [0.0]}
-    assert [body.split()[-2] for body in recorder.bodies] == ["2u", "1.4e-06", "9e-07"]
+    assert simulate.run(None, lambda attempt: f"attempt {attempt}", "case") == {"time": [0.0]}
+    assert recorder.bodies == ["attempt 0", "attempt 1", "attempt 2"]
 
 
-def test_other_errors_and_a_third_stall_fail(monkeypatch):
+def test_other_errors_and_a_last_stall_fail(monkeypatch):
     monkeypatch.setattr(simulate, "_run_once", Recorder(["x.sp: Error: unknown subckt"]))
     with pytest.raises(simulate.SimulationError, match="unknown"):
-        simulate.run(None, BODY, "case")
+        simulate.run(None, "deck", "case")
     monkeypatch.setattr(simulate, "_run_once", Recorder(["Timestep too small"] * 3))
     with pytest.raises(simulate.SimulationError, match="Timestep"):
-        simulate.run(None, BODY, "case")
+        simulate.run(None, "deck", "case")
 
 
 def test_setting_needs_signoff():

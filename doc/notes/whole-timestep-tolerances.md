@@ -1,7 +1,11 @@
 # Whole-monitor runs stalled at events
 
-Whole-monitor transients stopped with "Timestep too small" at the comparator's decisions and, at slow_cold, during the VDDIO ramp. ngspice named an npn13G2 of the bias or the bandgap core each time (xq1, xq3a, xq4, xq2_0), but nothing moved in those blocks at that moment. The stall moved to another event, or went away, when the largest step, the cell netlist or the end time of the run changed, and it stayed with itl4=100, method=trap, maxord=2 and reltol=1e-3.
+Whole-monitor transients stopped with "Timestep too small" at the comparator's decisions and while the rails ramped up. ngspice named an npn13G2 of the bias or the bandgap core each time (xq1, xq3a, xq4, xq2_0), or the VDDIO node, but nothing moved in those blocks at that moment. The stall moved to another event, or went away, when the largest step, the cell netlist or the end time of the run changed, and it stayed with itl4=100, method=trap, maxord=2, reltol=1e-3 and klu.
 
-Three changes were made. VDDIO in every bench now has 100 nF of board decoupling behind its 1 Ohm, because the pin had only the blocks' own few picofarads and the stalls often named that node. The spice options take abstol=1e-10 and vntol=1e-5, which are far below the 0.1 mV that a trip needs at the rail. The Python benches repeat a run that stalls with a largest step of 0.7 and then 0.45 times the first, and print each repeat in their log, and a third stall fails the run. The decks that signoff runs directly have no such repeat.
+Four brackets that had stalled (tt 27 C, slow_cold, fast_hot -40 C and slow_cold 125 C) completed once three things were true together:
 
-The repeats were not enough: in the first whole run of signoff, seven of the ten whole-bench points stalled three times. A stalled bracket at tt passed with pivrel=0.1, and so did the stalled brackets at slow_cold 27 C and fast_hot -40 C, while klu stalled later. Since a stricter pivot choice of the sparse solver cures them, the stalls point to an ill-conditioned matrix at events rather than to the step sequence. pivrel=0.1 is now in the spice options of every bench.
+- the sparse solver pivots more strictly (pivrel=0.1 in the spice options),
+- VDDIO has 100 nF of board decoupling behind its 1 Ohm, where before the pin carried only the blocks' own few picofarads,
+- the tolerances stay at their defaults. abstol=1e-10 with vntol=1e-5, tried first, made the tt bracket stall again.
+
+Each whole-monitor run now starts from an operating point with both rails at zero and ramps them up, rather than from all nodes at zero with the core rail already up. A run that still stalls is repeated twice by the Python benches, with the power-up ramps a few microseconds longer and a smaller largest step, and each repeat is printed in the bench's log. A third stall fails the run. The decks that signoff runs directly have no such repeat.
