@@ -1,8 +1,10 @@
 * ikat_bias block testbench
 
-* supply through 10 ohm, 10 us ramp, then a slow triangle through the lockout
-vsup sup 0 pwl(0 0 10u {vdd} 400u {vdd} 900u 2.0 1400u {vdd})
-rsup sup vddio 10
+* supply through 1 ohm with 100 nF of board decoupling, 10 us ramp, a slow triangle through the lockout,
+* then a fall to 1.5 V at 330 mV/us once ready is back
+vsup sup 0 pwl(0 0 10u {vdd} 400u {vdd} 900u 2.0 1400u {vdd} 1600u {vdd} {1600u + (vdd - 1.5)/330k} 1.5 1650u 1.5)
+rsup sup vddio 1
+csup vddio 0 100n
 x1 vddio 0 ib_ea ib_cmp ib_lvl ready ikat_bias
 
 * consumers, diode-connected pmos from vddio
@@ -19,7 +21,8 @@ xrin rdn ready 0 0 sg13_hv_nmos w=0.5u l=0.5u
 
 * second copy, outputs forced and ramped slowly from 1.5 to 2.8 V
 vsup2 sup2 0 pwl(0 0 10u {vdd})
-rsup2 sup2 vddio2 10
+rsup2 sup2 vddio2 1
+csup2 vddio2 0 100n
 x2 vddio2 0 d_ea d_cmp d_lvl ready2 ikat_bias
 xrip2 rdn2 ready2 vddio2 vddio2 sg13_hv_pmos w=1u l=0.5u
 xrin2 rdn2 ready2 0 0 sg13_hv_nmos w=0.5u l=0.5u
@@ -36,7 +39,7 @@ set num_threads=1
 
 * the operating point is taken late in the transient, because a failed op falls back to vddio = 0
 save v(vddio) v(ready) v(x1.nz) v(x1.g) i(vmea) i(vmcmp) i(vmlvl) i(vsup) i(vdea) i(vdcmp) i(vdlvl)
-tran 0.1u 1400u 0 0.5u
+tran 0.1u 1650u 0 0.4u
 
 * steady state at vdd, timer run
 meas tran ib_ea_a find i(vmea) at=390u
@@ -78,6 +81,13 @@ meas tran uvlo_rise_v find v(vddio) when v(x1.nz)=1.0 rise=1 from=900u
 meas tran ready_fall_v find v(vddio) when v(ready)=1.0 fall=1 from=400u
 let uvlo_hyst_mv = (uvlo_rise_v - uvlo_fall_v)*1e3
 print uvlo_rise_v uvlo_fall_v uvlo_hyst_mv ready_fall_v
+
+* ready after a fast fall, from the crossing of the slow falling threshold
+meas tran ready_back_v find v(ready) at=1599u
+meas tran fast_cross_s when v(vddio)=uvlo_fall_v fall=1 from=1600u
+meas tran fast_ready_s when v(ready)=1.0 fall=1 from=1600u
+let ready_fall_delay_us = (fast_ready_s - fast_cross_s)*1e6
+print ready_back_v ready_fall_delay_us
 .endc
 
 .end

@@ -3,8 +3,10 @@ IKAT bandgap loop gain, Tian double injection at the amplifier output
 .include ../spice/ikat_bgcore.spice
 .include ../spice/ikat_ea.spice
 
-* Supply
-vdd vddio 0 {vdd}
+* Supply, 100 nF of board decoupling behind 1 Ohm
+vdd vddio_src 0 {vdd}
+rdd vddio_src vddio 1
+cdd vddio 0 100n
 
 * Bias, with the comparator and level-shifter taps loaded as in the monitor
 xbias vddio 0 ib_ea ib_cmp ib_lvl ready ikat_bias

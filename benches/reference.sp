@@ -3,8 +3,10 @@ IKAT bandgap reference, operating point and start-up from a VDDIO ramp
 .include ../spice/ikat_bgcore.spice
 .include ../spice/ikat_ea.spice
 
-* Supply, ramped over 10 us for the transient below
-vdd vddio 0 dc {vdd}
+* Supply, ramped over 10 us for the transient below, 100 nF of board decoupling behind 1 Ohm
+vdd vddio_src 0 dc {vdd}
+rdd vddio_src vddio 1
+cdd vddio 0 100n
 vmeterea vddio vddea 0
 vmetercore vddio vddcore 0
 
