@@ -18,4 +18,5 @@ The circuit and the bench were both changed.
 - The bench limits the step to 0.5 us and sets trtol=1.
 
 All seven runs in the bench now finish. They also finish with a maximum step of 0.25 us and of 1 us. A current-switched hysteresis was also tried in place of the resistor switch. It gave 310 to 367 mV of hysteresis and more stalls, so it was dropped.
+
 The 0.5/4 um inverter on zn was later replaced by a PMOS against a 25 nA sink, which trips with half the swing and draws no crowbar current (see the note on the lockout under fast falls).
