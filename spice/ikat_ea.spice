@@ -42,12 +42,25 @@ xmpc4 o1 cp p4 vddio sg13_hv_pmos w=4u l=2u
 * Class-A driver, 10 times the load mirror W/L for about 5 uA at equal gate voltage
 xmdrive out o1 vddio vddio sg13_hv_pmos w=10u l=4u
 
-* Miller compensation, 1 pF for a unity gain near 0.1 MHz
-* No nulling resistor, because the right-half-plane zero sits near 5 MHz.
-xcc out o1 cap_cmim w=26u l=26u
+* Miller compensation through the cascode, 1 pF for a unity gain near 0.1 MHz
+* The capacitor returns to the fold node f2 rather than o1, so o1 is not held to
+* vbg and follows VDDIO, which keeps the driver current during fast supply moves.
+xcc out f2 cap_cmim w=26u l=26u
 
 * Hold the driver gate to VDDIO during a supply ramp to limit vbg overshoot
 xcramp vddio o1 cap_cmim w=18u l=18u
+
+* Start-up aid
+* With vbg near zero the pair sees no input and o1 rests high, a stable state.
+* While vbg is below an NMOS threshold, sn is high and 0.25 uA pulls o1 down.
+* 25 nA load, 1/40 of the bias diode
+xsuload sn ib vddio vddio sg13_hv_pmos w=0.5u l=40u
+* pulls sn low once vbg is up
+xsusense sn out vss vss sg13_hv_nmos w=1u l=1u
+* narrow switch into o1 for little charge injection
+xsusw o1 sn sux vss sg13_hv_nmos w=0.5u l=1u
+* 0.25 uA sink, half the sink diode
+xsusink sux bn vss vss sg13_hv_nmos w=1.5u l=40u
 
 * Wire loads
 xwo1 o1 vss cparasitic c=10f
@@ -56,5 +69,6 @@ xwf1 f1 vss cparasitic c=5f
 xwf2 f2 vss cparasitic c=5f
 xwtail tail vss cparasitic c=5f
 xwout out vss cparasitic c=10f
+xwsn sn vss cparasitic c=5f
 
 .ends ikat_ea

@@ -14,4 +14,4 @@ Both testbenches therefore set `optran` so that the fallback runs for 300 us, we
 
 ## Open
 
-With the present ikat_bias netlist, the loop testbench still finds no operating point at slow_cold, -40 C (the transient fallback stops with "timestep too small" and NaN on the bias nodes). The same deck gave 83.6 degrees with an earlier revision of the bias netlist. ikat_bias converges alone in the same conditions, so the failure comes from the combination and must be checked again once the bias netlist is stable.
+With the bias netlist made steady for fast VDDIO falls and the amplifier's indirect Miller compensation, the loop testbench converges at eight of the nine corner and temperature points. At slow_cold and 125 C, Newton, gmin stepping and source stepping still fail, and the transient fallback stops with "timestep too small" on the bias block's sense npn (xq1). The circuit itself settles there (vbg 1.0492 V after a 10 us ramp or a supply step), and an AC run started from a settled transient outside the testbench gave 85.3 degrees at 0.091 MHz, but that figure is not the testbench's.
