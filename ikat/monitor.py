@@ -1,5 +1,7 @@
 """Whole-monitor testbench: rail ramps, trips and reset delay"""
 
+import sys
+
 from . import measure, simulate
 
 FAST_SLOPE = 2e3       # V/s, bracketing ramp at the rail
@@ -142,3 +144,17 @@ def reset_delay(setting, code, below=0.050, edge=1e-6):
     began = measure.crossing(time, rail, target + 1e-4, "fall")
     low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", POWER_UP)
     return fall, max(low - began, 0.0)
+
+
+def command(name, measurement):
+    """Run a measurement at signoff's corner, print its figures as 'name = value', and return the exit code."""
+    try:
+        setting = simulate.Setting()
+        print(f"{name}: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V", flush=True)
+        figures = measurement(setting)
+    except (simulate.SimulationError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -21,7 +21,8 @@ class SimulationError(RuntimeError):
 class Setting:
     """The corner as signoff hands it to a command bench."""
 
-    def __init__(self, environment=os.environ):
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not environment.get(name)]
         if missing:

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import measure, monitor, simulate
+from . import measure, monitor
 
 TARGET = 1.080
 SEARCH_TEMP = 27.0
@@ -28,40 +28,32 @@ def search(good, trip):
     return min(measured, key=lambda code: abs(measured[code] - TARGET)), measured
 
 
-def main():
-    try:
-        setting = simulate.Setting()
-        print(f"trim: corner {setting.corner}, search at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V", flush=True)
+def measurement(setting):
+    print(f"trim: search at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V", flush=True)
 
-        def good(code):
-            state = monitor.good_at(setting, code, TARGET, SEARCH_TEMP, SEARCH_VDD)
-            print(f"trim: code {code} reads {'good' if state else 'bad'} at {TARGET:g} V", flush=True)
-            return state
+    def good(code):
+        state = monitor.good_at(setting, code, TARGET, SEARCH_TEMP, SEARCH_VDD)
+        print(f"trim: code {code} reads {'good' if state else 'bad'} at {TARGET:g} V", flush=True)
+        return state
 
-        def trip(code):
-            fall, _ = monitor.trips(setting, code, SEARCH_TEMP, SEARCH_VDD, rising=False)
-            print(f"trim: code {code} trips at {fall * 1e3:.2f} mV", flush=True)
-            return fall
+    def trip(code):
+        fall, _ = monitor.trips(setting, code, SEARCH_TEMP, SEARCH_VDD, rising=False)
+        print(f"trim: code {code} trips at {fall * 1e3:.2f} mV", flush=True)
+        return fall
 
-        code, measured = search(good, trip)
-        print(f"trim: chose code {code}; holding it at {setting.temp:g} C", flush=True)
-        falls = []
-        for vdd in SUPPLIES:
-            if setting.temp == SEARCH_TEMP and vdd == SEARCH_VDD:
-                fall = measured[code]
-            else:
-                fall, _ = monitor.trips(setting, code, setting.temp, vdd, rising=False)
-            print(f"trim: {vdd:g} V trips at {fall * 1e3:.2f} mV", flush=True)
-            falls.append(fall)
-    except (simulate.SimulationError, measure.MeasureError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+    code, measured = search(good, trip)
+    print(f"trim: chose code {code}; holding it at {setting.temp:g} C", flush=True)
+    falls = []
+    for vdd in SUPPLIES:
+        if setting.temp == SEARCH_TEMP and vdd == SEARCH_VDD:
+            fall = measured[code]
+        else:
+            fall, _ = monitor.trips(setting, code, setting.temp, vdd, rising=False)
+        print(f"trim: {vdd:g} V trips at {fall * 1e3:.2f} mV", flush=True)
+        falls.append(fall)
     errors = [(fall - TARGET) * 1e3 for fall in falls]
-    print(f"code = {code}")
-    print(f"trip_error_mv = {measure.worst(errors):.3f}")
-    print(f"supply_shift_mv = {measure.spread(falls) * 1e3:.3f}")
-    return 0
+    return {"code": code, "trip_error_mv": measure.worst(errors), "supply_shift_mv": measure.spread(falls) * 1e3}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(monitor.command("trim", measurement))

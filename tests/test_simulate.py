@@ -36,3 +36,20 @@ def test_other_errors_and_a_last_stall_fail(monkeypatch):
 def test_setting_needs_signoff():
     with pytest.raises(simulate.SimulationError, match="not run by signoff"):
         simulate.Setting({})
+
+
+def test_command_prints_figures_or_fails(monkeypatch, capsys):
+    from ikat import measure, monitor
+
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
+    monkeypatch.setattr(simulate.os, "environ", environment)
+    assert monitor.command("case", lambda setting: {"trip_fall_mv": 1078.84, "code": 16}) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert "trip_fall_mv = 1078.84" in printed and "code = 16" in printed
+
+    def broken(setting):
+        raise measure.MeasureError("no fall through 0 after 0.00026 s")
+
+    assert monitor.command("case", broken) == 1
+    assert "trip_fall_mv" not in capsys.readouterr().out
