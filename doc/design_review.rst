@@ -41,8 +41,9 @@ First review
        timer, restarted by a VDDIO drop.
      - vddio_sequencing (10 us and 1 ms ramps, a 10 us fall and a sag to
        1.5 V with VCORE at 1.00 V) and ready_after_settle, at every corner.
-       vddio_sequencing fails so far: a fast VDDIO fall pulls vref down before
-       ready falls (pending).
+       The first cut failed vddio_sequencing, because a fast VDDIO fall pulled
+       vref down before ready fell; the amplifier's indirect Miller
+       compensation and a faster lockout fixed it.
    * - R4
      - A cross-coupled up shifter has no defined state without VCORE, so FORCE
        can replace the tap while VCORE rises.
@@ -53,7 +54,8 @@ First review
    * - R5
      - Leaving test mode with FORCE below the threshold reset the die.
      - serious
-     - Handled in ikat_ctrl (see S1 for the rule that replaced the blanking).
+     - Handled in ikat_ctrl by the rule of S1, which replaces the 128-clock
+       blanking.
      - Logic bench and one whole-circuit exit run (not built yet, pending).
    * - R6
      - An rhigh bias resistor gives 0.32 to 0.53 of the typical current at
