@@ -12,6 +12,10 @@ MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
+# Each repeat of a stalled run: extra options and largest step. Each of the last three passed a stall that
+# the defaults and smaller reltol or a 1 us step did not.
+ATTEMPTS = (("", 2e-6), (".options method=trap", 2e-6), (".options gmin=1e-11", 2e-6), ("", 0.4e-6))
+
 
 def bits(code):
     if not 0 <= code < 32:
@@ -22,12 +26,12 @@ def bits(code):
 def fixture(code, rail, end, step="1u", force_en=0, attempt=0):
     """The monitor with its supplies, pins and next-stage loads; rail is a list of (time, volts).
 
-    A repeated attempt moves the power-up ramps and the largest step a little, since ngspice can
-    stall on an event that another step sequence passes.
+    A repeated attempt moves the power-up ramps a little and takes the next entry of ATTEMPTS, since
+    ngspice can stall on an event that other integration settings pass.
     """
     rail = [rail[0], (rail[1][0] + 5e-6 * attempt, rail[1][1]), *rail[2:]]
     points = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in rail)
-    longest = 2e-6 * (1.0, 0.8, 0.6)[attempt]
+    options, longest = ATTEMPTS[attempt]
     lines = [
         "* supplies through their source impedance, both ramped from zero after an operating point at zero",
         f"vdd vddio_src 0 pwl(0 0 {10e-6 + 3e-6 * attempt:.9g} {{vdd}})",
@@ -51,6 +55,7 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0):
         "xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u",
         "xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
         ".save v(vcore) v(por_n) v(cmp_raw)",
+        *([options] if options else []),
         f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
     return "\n".join(lines)
@@ -58,6 +63,10 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0):
 
 def attempts(code, rail, end, **settings):
     return lambda attempt: fixture(code, rail, end, attempt=attempt, **settings)
+
+
+def run(setting, deck, name, temp=None, vdd=None):
+    return simulate.run(setting, deck, name, temp, vdd, attempts=len(ATTEMPTS))
 
 
 def ramp(points, target, slope):
@@ -92,7 +101,7 @@ def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False)
     turn = hold(points, 10e-6)[-1][0]
     ramp(points, LOW_RAIL + 0.3, FAST_SLOPE)
     deck = attempts(code, points, points[-1][0], force_en=int(test_mode))
-    plot = simulate.run(setting, deck, f"bracket_code{code}", temp, vdd)
+    plot = run(setting, deck, f"bracket_code{code}", temp, vdd)
     _good_at_start(plot, output)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
     fall = measure.trip(time, rail, out, "fall", POWER_UP)
@@ -112,7 +121,7 @@ def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_
         ramp(points, rise - far, FAST_SLOPE)
         ramp(points, rise + near, SLOW_SLOPE)
     deck = attempts(code, points, points[-1][0], force_en=int(test_mode))
-    plot = simulate.run(setting, deck, f"trip_code{code}", temp, vdd)
+    plot = run(setting, deck, f"trip_code{code}", temp, vdd)
     _good_at_start(plot, output)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
     measured_fall = measure.trip(time, rail, out, "fall", POWER_UP)
@@ -126,7 +135,7 @@ def good_at(setting, code, volts, temp=None, vdd=None):
     points = powered(setting.vcore)
     ramp(points, volts, FAST_SLOPE)
     hold(points, 60e-6)
-    plot = simulate.run(setting, attempts(code, points, points[-1][0]), f"state_code{code}", temp, vdd)
+    plot = run(setting, attempts(code, points, points[-1][0]), f"state_code{code}", temp, vdd)
     _good_at_start(plot)
     return bool(plot["v(por_n)"][-1] > 0.5 * plot["v(vcore)"][-1])
 
@@ -138,7 +147,7 @@ def reset_delay(setting, code, below=0.050, edge=1e-6):
     points = powered(setting.vcore)
     ramp(points, target, (setting.vcore - target) / edge)
     hold(points, 20e-6)
-    plot = simulate.run(setting, attempts(code, points, points[-1][0], step="10n"), f"response_code{code}")
+    plot = run(setting, attempts(code, points, points[-1][0], step="10n"), f"response_code{code}")
     _good_at_start(plot)
     time, rail, out = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
     began = measure.crossing(time, rail, target + 1e-4, "fall")

@@ -8,4 +8,4 @@ Four brackets that had stalled (tt 27 C, slow_cold, fast_hot -40 C and slow_cold
 - VDDIO has 100 nF of board decoupling behind its 1 Ohm, where before the pin carried only the blocks' own few picofarads,
 - the tolerances stay at their defaults. abstol=1e-10 with vntol=1e-5, tried first, made the tt bracket stall again.
 
-Each whole-monitor run now starts from an operating point with both rails at zero and ramps them up, rather than from all nodes at zero with the core rail already up. A run that still stalls is repeated twice by the Python benches, with the power-up ramps a few microseconds longer and a smaller largest step, and each repeat is printed in the bench's log. A third stall fails the run. The decks that signoff runs directly have no such repeat.
+Each whole-monitor run now starts from an operating point with both rails at zero and ramps them up, rather than from all nodes at zero with the core rail already up. A run that still stalls is repeated by the Python benches up to three times, each time with the power-up ramps a few microseconds longer and with, in turn, method=trap, gmin=1e-11 and a largest step of 0.4 us. A trim run at fast_hot -40 C that stalled at the same decision with the defaults, with a 1 us step and with reltol=5e-5 passed with each of these three. Each repeat is printed in the bench's log, and a fourth stall fails the run. The decks that signoff runs directly have no such repeat.
