@@ -22,7 +22,30 @@ ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` (that is `make check`, then `signoff run signoff/ikat.toml`) on a clean clone of commit 451b345, on 2026-12-25, with every block simulated from its schematic netlist with estimated wire loads. No layout is drawn yet. "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. The run took 33.7 minutes on 8 cores.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| monitor_typical, falling trip at code 16 | 1005 to 1155 mV | 1078.8 mV | tt | met |
+| monitor_corners, falling trip at code 16 | 985 to 1175 mV | 1072.8 to 1085.6 mV | corners | met |
+| trip_after_trim, error from 1.080 V over 3.0 to 3.6 V | ±18 mV | -4.44 to +1.71 mV at 8 of 9 points | corners | fast_hot -40 C stalled in ngspice, not measured |
+| supply_shift over 3.0 to 3.6 V | at most 6 mV | 0.010 to 0.033 mV at 8 of 9 points | corners | as above |
+| untrimmed_spread, one sigma, 30 mismatch samples | at most 25 mV | 11.85 mV | tt | met (also the 16.67 mV stretch) |
+| hysteresis at the rail | 15 to 35 mV | 25.6 to 26.5 mV | corners | met |
+| reset_delay, rail 50 mV under the trip | at most 2 us | 0.094 to 0.174 us | corners | met |
+| phase_margin, Tian double injection | at least 55 deg | 83.8 to 85.5 deg at 8 of 9 points | corners | slow_cold 125 C has no operating point, open |
+| startup, bias and vref settled after a 10 us ramp | at most 50 us | 19.1 to 24.9 us | corners | met |
+| supply_current from VDDIO | at most 40 uA | 16.5 uA | tt | met |
+| vddio_sequencing, por_n high with VCORE at 1.00 V | 0 us | 0 us | corners | met |
+| vcore_sequencing, por_n high below 1.062 V, FORCE at 0.7 V | 0 us | 0 us | corners | met |
+| ready_after_settle | at least 0 us | 60.5 to 148.7 us | corners | met |
+| collapse_delay, rail collapsing to 0.6 V at 1 V/us | at most 2 us | 0.16 to 0.27 us | corners | met |
+| testmode_trip, trip on CMP_OUT minus normal trip | ±1 mV | 0.70 to 0.79 mV | corners | met |
+| testmode_step, step per code in test mode | 5.5 to 7.5 mV | 6.48 to 6.51 mV | corners | met |
+| model_agreement, model_trim_stretch | ±4 mV, ±10 mV | none | | model not built, open |
+| logic_bench, logic_reset_known, flow rows | 0 | none | | ikat_ctrl not built, open |
+
+The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run. After this run the stalled trim point was traced to a comparator decision that passes with other integration settings, and the repeat of a stalled run now takes those settings in turn, as the design note "Whole-monitor runs stalled at events" describes.
 
 ## Ports
 
