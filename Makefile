@@ -1,10 +1,13 @@
 # IKAT build and checks
 
+PDK_ROOT ?= /opt/pdk
 PYTHON := .venv/bin/python
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists test check whole clean
+.PHONY: all venv netlists layout rules picture test check whole deadref review clean
 
 all: netlists
 
@@ -20,19 +23,36 @@ netlists:
 	python3 scripts/gen_bgcore.py
 	python3 scripts/gen_strings.py
 
-# Tests of the measurement code
+# Drawn core, its own LU.b and wide-metal checks, and its picture
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ikat_core.py
+
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/ikat_core.gds
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ikat_core.gds doc/core_layout.png
+
+# Tests of the measurement and layout-rule code
 test: venv netlists
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # Whole sign-off, as CI runs it
-check: test
+check: test layout rules
 	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
-# Whole circuit at typical: trip, hysteresis and current
+# Whole circuit at typical and 27 C: trip, hysteresis and current
 whole: venv netlists
-	signoff sim signoff/ikat.toml whole --corner tt --samples 0
+	signoff sim signoff/ikat.toml whole --corner tt --at temp=27 --samples 0
 	signoff sim signoff/ikat.toml current --corner tt --samples 0
+
+# Runs outside CI: a dead reference held in reset, and the review's corner runs
+deadref: venv netlists
+	scripts/deadref.sh
+
+review: venv netlists
+	$(PYTHON) scripts/review_runs.py
 
 clean:
 	rm -rf build

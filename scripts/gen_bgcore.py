@@ -8,17 +8,19 @@ from pathlib import Path
 Q1_UNITS = 8
 Q2_UNITS = 64
 
-# Resistor sizes in um, rppd
-# R1 sets about 2 uA per branch from the 54.7 mV of an 8:1 delta VBE.
-# R2/R1 = 7.53 gives the least vbg drift over -40 to 125 C with this kit's card.
-R1_WIDTH = 1.0
-R1_LENGTH = 105.0
-R2_LENGTH = 791.0
+# Core resistors as series strings of one rppd unit, so that R2/R1 is a ratio of whole units
+# R1 of 2 units sets about 2 uA per branch from the 54.7 mV of an 8:1 delta VBE.
+# R2/R1 = 15/2 = 7.5 is the whole-unit ratio nearest the 7.53 of least vbg drift with this kit's card.
+CORE_UNIT_WIDTH = 1.0
+CORE_UNIT_LENGTH = 52.4
+R1_UNITS = 2
+R2_UNITS = 15
 
-# Divider of about 1 uA, tap at 0.5754 for vref = 0.600 V from vbg = 1.043 V
-DIVIDER_WIDTH = 0.5
-TOP_LENGTH = 864.0
-BOTTOM_LENGTH = 1170.0
+# Divider of about 1 uA from a second unit, tap at 19/33 = 0.5758 for vref = 0.600 V
+DIVIDER_UNIT_WIDTH = 0.5
+DIVIDER_UNIT_LENGTH = 61.4
+TOP_UNITS = 14
+BOTTOM_UNITS = 19
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "ikat_bgcore.spice"
 
@@ -28,6 +30,25 @@ def npn_rows(prefix, node, units):
     return [f"x{prefix}_{index} {node} {node} vss vss npn13G2 Nx=1 selft=0" for index in range(units)]
 
 
+def string_rows(prefix, start, end, units, width, length):
+    # One instance per unit, joined through numbered inner nodes
+    rows = []
+    node = start
+    for index in range(units):
+        after = f"{prefix}_{index + 1}" if index + 1 < units else end
+        rows.append(f"x{prefix}_{index} {node} {after} vss rppd w={width}u l={length}u")
+        node = after
+    return rows
+
+
+def core_string(prefix, start, end, units):
+    return string_rows(prefix, start, end, units, CORE_UNIT_WIDTH, CORE_UNIT_LENGTH)
+
+
+def divider_string(prefix, start, end, units):
+    return string_rows(prefix, start, end, units, DIVIDER_UNIT_WIDTH, DIVIDER_UNIT_LENGTH)
+
+
 def netlist():
     lines = [
         "* ikat_bgcore bandgap core",
@@ -35,18 +56,18 @@ def netlist():
         "",
         ".subckt ikat_bgcore vddio vss vbg va vb vref",
         "",
-        "* Q1 branch, 8 units",
-        f"xr2b vbg vb vss rppd w={R1_WIDTH}u l={R2_LENGTH}u",
+        f"* Q1 branch, 8 units, R2b of {R2_UNITS} units",
+        *core_string("r2b", "vbg", "vb", R2_UNITS),
         *npn_rows("q1", "vb", Q1_UNITS),
         "",
-        "* Q2 branch, 64 units",
-        f"xr2a vbg va vss rppd w={R1_WIDTH}u l={R2_LENGTH}u",
-        f"xr1 va e2 vss rppd w={R1_WIDTH}u l={R1_LENGTH}u",
+        f"* Q2 branch, 64 units, R2a of {R2_UNITS} units, R1 of {R1_UNITS} units",
+        *core_string("r2a", "vbg", "va", R2_UNITS),
+        *core_string("r1", "va", "e2", R1_UNITS),
         *npn_rows("q2", "e2", Q2_UNITS),
         "",
-        "* vref tap, 5 pF filter",
-        f"xrtop vbg vref vss rppd w={DIVIDER_WIDTH}u l={TOP_LENGTH}u",
-        f"xrbottom vref vss vss rppd w={DIVIDER_WIDTH}u l={BOTTOM_LENGTH}u",
+        f"* vref tap, {BOTTOM_UNITS} of {TOP_UNITS + BOTTOM_UNITS} units, 5 pF filter",
+        *divider_string("rtop", "vbg", "vref", TOP_UNITS),
+        *divider_string("rbottom", "vref", "vss", BOTTOM_UNITS),
         "xcref vref vss cap_cmim w=58u l=58u",
         "",
         "* Start-up latch, set by the VDDIO ramp and cleared once vbg passes an NMOS threshold.",
@@ -61,14 +82,6 @@ def netlist():
         "xmholdn hold kick vss vss sg13_hv_nmos w=0.5u l=2u",
         "* follower, long to limit the kick to a few uA",
         "xminject vddio kick vbg vss sg13_hv_nmos w=1u l=4u",
-        "",
-        "* Wire loads",
-        "xwvbg vbg vss cparasitic c=20f",
-        "xwva va vss cparasitic c=10f",
-        "xwvb vb vss cparasitic c=10f",
-        "xwe2 e2 vss cparasitic c=10f",
-        "xwvref vref vss cparasitic c=10f",
-        "xwkick kick vss cparasitic c=5f",
         "",
         ".ends ikat_bgcore",
     ]

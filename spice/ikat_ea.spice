@@ -62,13 +62,4 @@ xsusw o1 sn sux vss sg13_hv_nmos w=0.5u l=1u
 * 0.25 uA sink, half the sink diode
 xsusink sux bn vss vss sg13_hv_nmos w=1.5u l=40u
 
-* Wire loads
-xwo1 o1 vss cparasitic c=10f
-xwm1 m1 vss cparasitic c=5f
-xwf1 f1 vss cparasitic c=5f
-xwf2 f2 vss cparasitic c=5f
-xwtail tail vss cparasitic c=5f
-xwout out vss cparasitic c=10f
-xwsn sn vss cparasitic c=5f
-
 .ends ikat_ea
