@@ -68,7 +68,7 @@ def netlist():
     for bit in range(5):
         upper = []
         for pair in range(len(level) // 2):
-            out = "vsense" if bit == 4 else f"mux{bit}_{pair}"
+            out = "tap" if bit == 4 else f"mux{bit}_{pair}"
             lines.append(f"xms{bit}_{pair}a {out} trimb{bit} {level[2 * pair]} vss sg13_hv_nmos w=0.5u l=0.45u")
             lines.append(f"xms{bit}_{pair}b {out} trim{bit} {level[2 * pair + 1]} vss sg13_hv_nmos w=0.5u l=0.45u")
             upper.append(out)
@@ -76,12 +76,25 @@ def netlist():
 
     lines += [
         "",
-        "* FORCE pass switch, tap stays connected",
-        "xmforce force force_hv vsense vss sg13_hv_nmos w=0.3u l=2u $ small: off leakage into 300 kOhm",
+        "* force and sense apart",
+        "* In test mode the tap leaves vsense and is joined to FORCE, and vsense reads FORCE through a",
+        "* switch that carries no current, so a driven FORCE sets vsense exactly whatever the tap does.",
+        "xmfi force_hvb force_hv vddio vddio sg13_hv_pmos w=0.5u l=0.5u $ static, minimum",
+        "xmfn force_hvb force_hv vss vss sg13_hv_nmos w=0.5u l=0.5u",
+        "xmnormal tap force_hvb vsense vss sg13_hv_nmos w=0.5u l=0.45u $ normal mode, as a tree switch",
+        "xmforce tap force_hv force vss sg13_hv_nmos w=0.5u l=0.45u $ carries the tester's current into the tap",
+        "xmsense force force_hv vsense vss sg13_hv_nmos w=0.3u l=2u $ small: off leakage into 300 kOhm",
+        "",
+        "* filter the sense node",
+        "* With the comparator's input gates this cuts ripple that VDDIO couples into the 300 kOhm tap,",
+        "* and costs about 0.3 us of reset delay.",
+        "xcfilter vsense vss cap_cmim w=26u l=26u $ 1 pF",
         "",
         "* wire loads",
-        "xcw0 vsense vss cparasitic c=20f",
-        "xcw1 force vss cparasitic c=5f",
+        "xcw0 vsense vss cparasitic c=10f",
+        "xcw1 tap vss cparasitic c=10f",
+        "xcw2 force vss cparasitic c=5f",
+        "xcw3 force_hvb vss cparasitic c=3f",
     ]
     lines += [f"xcwt{code} tap{code} vss cparasitic c=2f" for code in range(CODES)]
     lines += [".ends ikat_divider", ""]
