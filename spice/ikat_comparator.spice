@@ -8,10 +8,11 @@ xmpsec out2 ib vddio vddio sg13_hv_pmos w=4u l=4u ng=2 $ 0.5 uA second stage
 xmpota otatail ib vddio vddio sg13_hv_pmos w=0.8u l=4u $ 0.1 uA, replica amplifier
 
 * compare in weak inversion
-* The pair's wells go to vddio rather than to the tail. Body effect then keeps
-* the tail above the load's drains at ff and 125 C.
-xmp1 diode inp tail vddio sg13_hv_pmos w=80u l=1u ng=8 $ W/L 80, weak inversion at 1 uA
-xmp2 out1 inn tail vddio sg13_hv_pmos w=80u l=1u ng=8 $ matched to xmp1
+* The pair's wells go to a filtered copy of vddio rather than to the tail. Body
+* effect then keeps the tail above the load's drains at ff and 125 C, and ripple
+* on vddio does not reach both inputs through the wells.
+xmp1 diode inp tail wellq sg13_hv_pmos w=80u l=1u ng=8 $ W/L 80, weak inversion at 1 uA
+xmp2 out1 inn tail wellq sg13_hv_pmos w=80u l=1u ng=8 $ matched to xmp1
 xmn1 diode diode vss vss sg13_hv_nmos w=2u l=20u $ long L, strong inversion keeps its offset share small
 xmn2 out1 diode vss vss sg13_hv_nmos w=2u l=20u $ matched to xmn1
 
@@ -20,8 +21,8 @@ xmn6 out2 out1 vss vss sg13_hv_nmos w=0.5u l=10u $ load density at 0.5 uA, no sy
 
 * force vref across Rh
 * A follower inside a replica loop sets rhtop to vref, so inn sees gates only.
-xmpa otaout rhtop otatail vddio sg13_hv_pmos w=2u l=2u $ well on vddio keeps otaout below the source
-xmpb otadiode inn otatail vddio sg13_hv_pmos w=2u l=2u $ matched to xmpa
+xmpa otaout rhtop otatail wellq sg13_hv_pmos w=2u l=2u $ well on wellq keeps otaout below the source
+xmpb otadiode inn otatail wellq sg13_hv_pmos w=2u l=2u $ matched to xmpa
 xmna otadiode otadiode vss vss sg13_hv_nmos w=1u l=10u $ strong inversion mirror
 xmnb otaout otadiode vss vss sg13_hv_nmos w=1u l=10u $ matched to xmna
 xccomp otaout vss cap_cmim w=8u l=8u $ 100 fF, dominant pole ahead of the Rh node
@@ -34,14 +35,23 @@ xmnhd hmirror hmirror vss vss sg13_hv_nmos w=2u l=8u
 xmnhs hsink hmirror vss vss sg13_hv_nmos w=2u l=8u $ matched to xmnhd
 
 * switch the copy into out1
-* While the rail is bad the copy sinks from out1, so the pair must put that
-* much more through xmp2 and the rising threshold moves up. While it is good
-* hsink rests at vss. The switch gate moves over some tens of ns, so its channel
+* While the rail is bad, or ready or the reference is not yet good, the copy sinks
+* from out1, so the pair must put that much more through xmp2 and the rising
+* threshold moves up. Release then needs the rising threshold whichever rail comes
+* up last. While all are good hsink rests at vss.
+* The switch opens about 6 us after good rises, so that a glitch of good (a fast
+* VDDIO step moves the pair's common mode) leaves the hysteresis in place and the
+* decision falls back. The switch gate moves over some tens of ns, so its channel
 * charge leaves as a few nA, far below the copy, and cannot flip the
 * decision back.
-xmpsw swgate good vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
-xmnsw swgate good vss vss sg13_hv_nmos w=0.5u l=20u $ weak, slow gate edge
-xcsw swgate vss cap_cmim w=6u l=6u $ 54 fF
+xmpsw1 swgate good vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
+xmpsw2 swgate ready vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
+xmpsw3 swgate refok vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
+xmnsw1 swgate good sw1 vss sg13_hv_nmos w=1.5u l=20u $ three in series, as one 0.5/20
+xmnsw2 sw1 ready sw2 vss sg13_hv_nmos w=1.5u l=20u
+xmnsw3 sw2 refok sw3 vss sg13_hv_nmos w=1.5u l=20u
+xmnsw4 sw3 hmirror vss vss sg13_hv_nmos w=0.5u l=16u $ 44 nA, an eighth of the hysteresis copy
+xcsw swgate vss cap_cmim w=10u l=10u $ 150 fF, about 6 us from VDDIO to the switch threshold
 xmson out1 swgate hsink vss sg13_hv_nmos w=1u l=0.5u $ switch
 
 * buffer the decision
@@ -58,13 +68,45 @@ xmni2 bad good vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmpi3 cmp_hv bad vddio vddio sg13_hv_pmos w=2u l=0.5u $ drives an HV inverter gate
 xmni3 cmp_hv bad vss vss sg13_hv_nmos w=1u l=0.5u
 
-* gate with ready
+* sense a live reference
+* The hysteresis current is vref over Rh. Against an eighth of the bias diode's
+* current refok rises once vref passes about 0.2 V, so a reference that never
+* started keeps the monitor in reset.
+xmpal refdead ib vddio vddio sg13_hv_pmos w=1u l=4u $ 0.125 uA, 1/8 of xmpd
+xmnal refdead hmirror vss vss sg13_hv_nmos w=2u l=8u $ copy of the 0.35 uA hysteresis current
+xmpro refok refdead vddio vddio sg13_hv_pmos w=0.5u l=4u $ long, slow input edge
+xmnro refok refdead vss vss sg13_hv_nmos w=0.5u l=4u
+
+* gate with ready and the reference
+* Reset asserts at once through the PMOS, and releases only once okb has slewed
+* down on 44 nA, so a glitch of good shorter than about 6 us does not release it.
 xmpn1 okb good vddio vddio sg13_hv_pmos w=1u l=0.5u
 xmpn2 okb ready vddio vddio sg13_hv_pmos w=1u l=0.5u
-xmnn1 okb good nand vss sg13_hv_nmos w=1u l=0.5u $ stacked pair, twice the inverter width
-xmnn2 nand ready vss vss sg13_hv_nmos w=1u l=0.5u
+xmpn3 okb refok vddio vddio sg13_hv_pmos w=1u l=0.5u
+xmnn1 okb good nand vss sg13_hv_nmos w=1.5u l=0.5u $ stack of three, three times the inverter width
+xmnn2 nand ready nand2 vss sg13_hv_nmos w=1.5u l=0.5u
+xmnn3 nand2 refok nand3 vss sg13_hv_nmos w=1.5u l=0.5u
+xmnn4 nand3 hmirror vss vss sg13_hv_nmos w=0.5u l=16u $ 44 nA, release about 6 us after good
+xcok okb vss cap_cmim w=10u l=10u $ 150 fF
 xmpi4 ok_hv okb vddio vddio sg13_hv_pmos w=2u l=0.5u $ drives two HV inverter gates
 xmni4 ok_hv okb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* filter the input wells
+* 306 kOhm and 1.9 pF, 0.6 us, so that 1 MHz on vddio is cut by about four at the wells.
+* Only junction leakage flows, so the wells sit within a millivolt of vddio.
+* string rw: 10 x rppd w=1u l=119u from vddio to wellq, generated by scripts/gen_strings.py
+xrw1 vddio rw1 vss rppd w=1u l=119u
+xrw2 rw1 rw2 vss rppd w=1u l=119u
+xrw3 rw2 rw3 vss rppd w=1u l=119u
+xrw4 rw3 rw4 vss rppd w=1u l=119u
+xrw5 rw4 rw5 vss rppd w=1u l=119u
+xrw6 rw5 rw6 vss rppd w=1u l=119u
+xrw7 rw6 rw7 vss rppd w=1u l=119u
+xrw8 rw7 rw8 vss rppd w=1u l=119u
+xrw9 rw8 rw9 vss rppd w=1u l=119u
+xrw10 rw9 wellq vss rppd w=1u l=119u
+* end of string
+xcwell wellq vss cap_cmim w=36u l=36u $ 1.9 pF
 
 * add wire loads
 xcw0 tail vss cparasitic c=10f
@@ -80,6 +122,11 @@ xcw9 cmp_hv vss cparasitic c=10f
 xcw10 ok_hv vss cparasitic c=10f
 xcw11 inp vss cparasitic c=5f
 xcw12 inn vss cparasitic c=5f
+xcw13 refdead vss cparasitic c=3f
+xcw14 refok vss cparasitic c=5f
+xcw15 swgate vss cparasitic c=3f
+xcw17 okb vss cparasitic c=5f
+xcw16 wellq vss cparasitic c=10f
 
 * Rh, 56 units of rppd w=1u l=119u in series (1.72 MOhm, 0.35 uA at 0.6 V)
 * The unit is that of the bias resistor (5 units), so the hysteresis follows the ratio of the two.
