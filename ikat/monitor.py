@@ -2,6 +2,8 @@
 
 import sys
 
+import numpy as np
+
 from . import measure, simulate
 
 FAST_SLOPE = 2e3       # V/s, bracketing ramp at the rail
@@ -23,38 +25,77 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def fixture(code, rail, end, step="1u", force_en=0, attempt=0):
-    """The monitor with its supplies, pins and next-stage loads; rail is a list of (time, volts).
+# FORCE as the pad alone, and as a tester's pin in high impedance
+PAD = ("cforce force 0 1p",)
 
-    A repeated attempt moves the power-up ramps a little and takes the next entry of ATTEMPTS, since
-    ngspice can stall on an event that other integration settings pass.
+
+def tester_pin(leak):
+    """A tester's pin in high impedance on FORCE: 50 pF, and leak amperes into the pin (negative: out of it)."""
+    return ("cforce force 0 50p", f"iforce 0 force {leak:.6g}")
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
+
+
+def code_pins(changes, vdd, edge=1e-6):
+    """Trim pins that a tester sets while the part is powered: changes is a list of (time, code), the first at 0.
+
+    Each pin follows VDDIO's 10 us ramp when its bit is set at power-up, and moves in edge seconds afterwards.
+    """
+    lines = []
+    for position, bit in enumerate("43210"):
+        level = bits(changes[0][1])[position] * vdd
+        points = [(0.0, 0.0), (10e-6, level)]
+        for moment, code in changes[1:]:
+            new = bits(code)[position] * vdd
+            if new != level:
+                points += [(moment, level), (moment + edge, new)]
+                level = new
+        lines += [f"vt{bit} t{bit}_src 0 pwl({pwl(points)})", f"rt{bit} t{bit}_src t{bit} 1k"]
+    return lines
+
+
+def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), pins=None):
+    """The monitor with its supplies, pins and next-stage loads; rail and supply are lists of (time, volts).
+
+    Without supply, VDDIO ramps to the corner's value in 10 us. A repeated attempt moves the power-up
+    ramps a little and takes the next entry of ATTEMPTS, since ngspice can stall on an event that other
+    integration settings pass.
     """
     rail = [rail[0], (rail[1][0] + 5e-6 * attempt, rail[1][1]), *rail[2:]]
-    points = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in rail)
+    if supply is None:
+        vddio = f"pwl(0 0 {10e-6 + 3e-6 * attempt:.9g} {{vdd}})"
+    else:
+        supply = [supply[0], (supply[1][0] + 3e-6 * attempt, supply[1][1]), *supply[2:]]
+        vddio = f"pwl({pwl(supply)})"
     options, longest = ATTEMPTS[attempt]
     lines = [
         "* supplies through their source impedance, both ramped from zero after an operating point at zero",
-        f"vdd vddio_src 0 pwl(0 0 {10e-6 + 3e-6 * attempt:.9g} {{vdd}})",
+        f"vdd vddio_src 0 {vddio}",
         "rdd vddio_src vddio 1",
         "cdd vddio 0 100n",
-        f"vcore vcore_src 0 pwl({points})",
+        f"vcore vcore_src 0 pwl({pwl(rail)})",
         "rcore vcore_src vcore 10",
-        "* static pins",
+        "* trim pins",
     ]
-    for bit, level in zip("43210", bits(code)):
-        lines.append(f"rt{bit} {'vddio_src' if level else '0'} t{bit} 1k")
+    if pins is None:
+        for bit, level in zip("43210", bits(code)):
+            lines.append(f"rt{bit} {'vddio_src' if level else '0'} t{bit} 1k")
+    else:
+        lines += pins
     lines += [
         f"vfe force_en_src 0 {{{force_en}*vcore}}",
         "rfe force_en_src force_en 1k",
-        "* FORCE left undriven, pad capacitance only",
-        "cforce force 0 1p",
+        "* FORCE",
+        *force,
         "xtop vddio vcore 0 t4 t3 t2 t1 t0 force force_en por_n cmp_raw ikat_top",
         "* core-logic loads, sg13g2_inv_1 sized",
         "xlpn pn_b por_n 0 0 sg13_lv_nmos w=0.74u l=0.13u",
         "xlpp pn_b por_n vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
         "xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u",
         "xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
-        ".save v(vcore) v(por_n) v(cmp_raw)",
+        " ".join([".save v(vcore) v(por_n) v(cmp_raw)", *(f"v({node})" for node in saves)]),
         *([options] if options else []),
         f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
@@ -93,25 +134,31 @@ def _good_at_start(plot, output="por_n"):
         raise measure.MeasureError(f"{output} is still low {POWER_UP * 1e6:g} us after power-up, with the rail at its start value")
 
 
-def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False):
+def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False, force=PAD, slope=FAST_SLOPE):
     """Falling and rising trips under a fast ramp, each off by the comparator's lag."""
     start = setting.vcore
     points = powered(start)
-    ramp(points, LOW_RAIL, FAST_SLOPE)
+    ramp(points, LOW_RAIL, slope)
     turn = hold(points, 10e-6)[-1][0]
-    ramp(points, LOW_RAIL + 0.3, FAST_SLOPE)
-    deck = attempts(code, points, points[-1][0], force_en=int(test_mode))
+    ramp(points, LOW_RAIL + 0.3, slope)
+    deck = attempts(code, points, points[-1][0], force_en=int(test_mode), force=force)
     plot = run(setting, deck, f"bracket_code{code}", temp, vdd)
     _good_at_start(plot, output)
-    time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
+
+    # read cmp_raw, since por_n releases some microseconds after the decision, many millivolts late on this ramp
+    time, rail, out = plot["time"], plot["v(vcore)"], plot["v(cmp_raw)"]
     fall = measure.trip(time, rail, out, "fall", POWER_UP)
     rise = measure.trip(time, rail, out, "rise", turn)
     return fall, rise
 
 
-def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False):
-    """Falling (and rising) trip in volts, bracketed and then measured under a slow ramp."""
-    fall, rise = bracket(setting, code, temp, vdd, output, test_mode)
+def slow_run(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
+             saves=(), slope=FAST_SLOPE):
+    """The slow-ramp run through the bracketed trips; returns the plot and the time the rail turns.
+
+    slope is the bracket's; FORCE loaded as a tester's pin (50 pF on the tap) needs a slower one.
+    """
+    fall, rise = bracket(setting, code, temp, vdd, output, test_mode, force, slope)
     near, far = WINDOW
     points = powered(setting.vcore)
     ramp(points, fall + far, FAST_SLOPE)
@@ -120,14 +167,29 @@ def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_
     if rising:
         ramp(points, rise - far, FAST_SLOPE)
         ramp(points, rise + near, SLOW_SLOPE)
-    deck = attempts(code, points, points[-1][0], force_en=int(test_mode))
+    deck = attempts(code, points, points[-1][0], force_en=int(test_mode), force=force, saves=saves)
     plot = run(setting, deck, f"trip_code{code}", temp, vdd)
     _good_at_start(plot, output)
+    return plot, turn
+
+
+def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
+          slope=FAST_SLOPE):
+    """Falling (and rising) trip in volts, bracketed and then measured under a slow ramp."""
+    plot, turn = slow_run(setting, code, temp, vdd, rising, output, test_mode, force, slope=slope)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
     measured_fall = measure.trip(time, rail, out, "fall", POWER_UP)
     if not rising:
         return measured_fall, None
     return measured_fall, measure.trip(time, rail, out, "rise", turn)
+
+
+def edges(time, rail, output, start=0.0):
+    """Falling and rising edges of a rail-supplied output through half the rail, after start."""
+    time = np.asarray(time, float)
+    high = (np.asarray(output, float) - 0.5 * np.asarray(rail, float))[time >= start] > 0
+    changes = high[1:] != high[:-1]
+    return int(np.count_nonzero(changes & high[:-1])), int(np.count_nonzero(changes & high[1:]))
 
 
 def good_at(setting, code, volts, temp=None, vdd=None):
@@ -140,19 +202,34 @@ def good_at(setting, code, volts, temp=None, vdd=None):
     return bool(plot["v(por_n)"][-1] > 0.5 * plot["v(vcore)"][-1])
 
 
-def reset_delay(setting, code, below=0.050, edge=1e-6):
-    """Time from the rail reaching 50 mV below its falling trip to por_n low, after an edge from the start value."""
+def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
+    """Reset delay with the rail 50 mV below its falling trip, after an edge from the start value.
+
+    Returns the falling trip, the delay, and the largest moves of vref within kick seconds after por_n
+    falls and after it rises again once the rail has returned to its start value.
+    """
     fall, _ = trips(setting, code, rising=False)
     target = fall - below
     points = powered(setting.vcore)
     ramp(points, target, (setting.vcore - target) / edge)
+    back = hold(points, 20e-6)[-1][0]
+    ramp(points, setting.vcore, (setting.vcore - target) / edge)
     hold(points, 20e-6)
-    plot = run(setting, attempts(code, points, points[-1][0], step="10n"), f"response_code{code}")
+    plot = run(setting, attempts(code, points, points[-1][0], step="10n", saves=("xtop.vref",)), f"response_code{code}")
     _good_at_start(plot)
-    time, rail, out = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
+    time, rail, out, vref = plot["time"], plot["v(vcore)"], plot["v(por_n)"], plot["v(xtop.vref)"]
     began = measure.crossing(time, rail, target + 1e-4, "fall")
     low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", POWER_UP)
-    return fall, max(low - began, 0.0)
+    high = measure.crossing(time, out - 0.5 * rail, 0.0, "rise", back)
+
+    def moved(moment, sign):
+        # from 1 us ahead of the edge, since out1 swings before por_n does
+        before = measure.value_at(time, vref, moment - 1e-6)
+        inside = (time >= moment - 1e-6) & (time <= moment + kick)
+        change = vref[inside] - before
+        return float(change.min() if sign < 0 else change.max())
+
+    return fall, max(low - began, 0.0), moved(low, -1), moved(high, 1)
 
 
 def command(name, measurement):
@@ -164,6 +241,7 @@ def command(name, measurement):
     except (simulate.SimulationError, measure.MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    figures["attempt"] = setting.attempt
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     return 0

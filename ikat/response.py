@@ -6,8 +6,9 @@ from . import monitor
 
 
 def measurement(setting):
-    fall, seconds = monitor.reset_delay(setting, monitor.MID_CODE)
-    return {"trip_fall_mv": fall * 1e3, "delay_us": seconds * 1e6}
+    fall, seconds, decide, release = monitor.reset_delay(setting, monitor.MID_CODE)
+    return {"trip_fall_mv": fall * 1e3, "delay_us": seconds * 1e6,
+            "vref_kick_reset_mv": decide * 1e3, "vref_kick_release_mv": release * 1e3}
 
 
 if __name__ == "__main__":

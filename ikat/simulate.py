@@ -35,6 +35,7 @@ class Setting:
         self.temp = float(environment["SIGNOFF_TEMP"])
         self.vcore = float(environment.get("SIGNOFF_VCORE", "1.2"))
         self.runs = 0
+        self.attempt = 0
 
 
 def run(setting, body, name, temp=None, vdd=None, attempts=3):
@@ -47,7 +48,9 @@ def run(setting, body, name, temp=None, vdd=None, attempts=3):
     for attempt in range(attempts):
         text = body(attempt) if callable(body) else body
         try:
-            return _run_once(setting, text, f"{name}_try{attempt}" if attempt else name, temp, vdd)
+            plot = _run_once(setting, text, f"{name}_try{attempt}" if attempt else name, temp, vdd)
+            setting.attempt = max(setting.attempt, attempt)
+            return plot
         except SimulationError as error:
             if STALL not in str(error).lower() or attempt + 1 == attempts:
                 raise

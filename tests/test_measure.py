@@ -70,28 +70,21 @@ def test_worst_keeps_sign_in_both_orders():
         measure.spread([1.0, float("nan")])
 
 
-# Trim search on a known monotonic trip curve
+# Trim search on a known trip curve
 
-def test_search_finds_the_nearest_code_both_ways():
-    def curve(offset):
-        return lambda code: 0.976 + 0.0065 * code + offset
-
-    for offset, expected in ((0.0, 16), (0.004, 15), (-0.004, 17), (0.0030, 16), (-0.0030, 16)):
-        trip = curve(offset)
-        code, measured = trim.search(lambda code: trip(code) < trim.TARGET, trip)
-        assert code == expected, (offset, measured)
+def test_predicted_code_from_one_trip_both_ways():
+    for offset, expected in ((0.0, 16), (0.0070, 15), (-0.0070, 17), (0.0030, 16), (-0.0030, 16), (0.040, 10)):
+        assert trim.predicted(trim.TARGET + offset) == expected, offset
+    assert trim.predicted(0.80) == 31
+    assert trim.predicted(1.40) == 0
 
 
-def test_search_checks_neighbours_of_an_uneven_step():
-    steps = [0.0065] * 31
-    steps[15] = 0.012
-    table = np.concatenate(([0.976], 0.976 + np.cumsum(steps)))
-
-    def trip(code):
-        return float(table[code])
-
-    code, _ = trim.search(lambda code: trip(code) < trim.TARGET, trip)
-    assert code == int(np.argmin(np.abs(table - trim.TARGET)))
+def test_nearest_code_in_both_orders():
+    trips = {15: 1.0741, 16: 1.0797, 17: 1.0862}
+    assert trim.nearest(trips) == 16
+    assert trim.nearest(dict(reversed(list(trips.items())))) == 16
+    assert trim.nearest({15: 1.0772, 16: 1.0852}) == 15
+    assert trim.nearest({16: 1.0852, 15: 1.0772}) == 15
 
 
 # Raw files written by ngspice
@@ -147,3 +140,30 @@ def test_garbled_raw_fails(ramp_raw, tmp_path):
     empty.write_text("")
     with pytest.raises(raw.RawError):
         raw.read(empty)
+
+
+# por_n edges and time in a state
+
+def test_edges_counts_each_crossing_after_start():
+    from ikat import monitor
+
+    time = np.arange(10.0)
+    rail = np.full(10, 1.2)
+    output = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0, 1.2, 1.2, 1.2])
+    assert monitor.edges(time, rail, output) == (2, 2)
+    assert monitor.edges(time, rail, output, start=5.0) == (1, 1)
+    assert monitor.edges(time, rail, output[::-1]) == (2, 2)
+    assert monitor.edges(time, rail, np.full(10, 1.2)) == (0, 0)
+
+
+def test_time_in_a_state_and_span_within_a_window():
+    from ikat import disturb
+
+    time = np.array([0.0, 1.0, 2.0, 4.0, 8.0])
+    low = np.array([False, True, True, False, False])
+    assert disturb.time_in(time, low, (0.0, 8.0)) == pytest.approx(3.0)
+    assert disturb.time_in(time, low, (2.0, 8.0)) == pytest.approx(2.0)
+    assert disturb.time_in(time, ~low, (0.0, 8.0)) == pytest.approx(5.0)
+    assert disturb.span(time, np.array([0.0, 1.0, -2.0, 0.5, 0.0]), (0.0, 4.0)) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        disturb.span(time, np.zeros(5), (5.0, 6.0))

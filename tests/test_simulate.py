@@ -17,11 +17,17 @@ class Recorder:
         return {"time": [0.0]}
 
 
+class Setting:
+    attempt = 0
+
+
 def test_stall_is_repeated_with_the_next_attempt(monkeypatch):
     recorder = Recorder(["x.sp: doAnalyses: TRAN:  Timestep too small; see x.log"] * 2)
     monkeypatch.setattr(simulate, "_run_once", recorder)
-    assert simulate.run(None, lambda attempt: f"attempt {attempt}", "case") == {"time": [0.0]}
+    setting = Setting()
+    assert simulate.run(setting, lambda attempt: f"attempt {attempt}", "case") == {"time": [0.0]}
     assert recorder.bodies == ["attempt 0", "attempt 1", "attempt 2"]
+    assert setting.attempt == 2
 
 
 def test_other_errors_and_a_last_stall_fail(monkeypatch):
@@ -46,7 +52,7 @@ def test_command_prints_figures_or_fails(monkeypatch, capsys):
     monkeypatch.setattr(simulate.os, "environ", environment)
     assert monitor.command("case", lambda setting: {"trip_fall_mv": 1078.84, "code": 16}) == 0
     printed = capsys.readouterr().out.split("\n")
-    assert "trip_fall_mv = 1078.84" in printed and "code = 16" in printed
+    assert "trip_fall_mv = 1078.84" in printed and "code = 16" in printed and "attempt = 0" in printed
 
     def broken(setting):
         raise measure.MeasureError("no fall through 0 after 0.00026 s")
