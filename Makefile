@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture test check whole deadref review clean
+.PHONY: all venv netlists layout rules picture test check whole deadref review trim-mismatch clean
 
 all: netlists
 
@@ -53,6 +53,10 @@ deadref: venv netlists
 
 review: venv netlists
 	$(PYTHON) scripts/review_runs.py
+
+# Thirty mismatch samples of the trim at fast_hot and slow_cold, some CPU-hours
+trim-mismatch: venv netlists
+	$(PYTHON) scripts/trim_mismatch.py
 
 clean:
 	rm -rf build
