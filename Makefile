@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture test check whole deadref review trim-mismatch clean
+.PHONY: all venv netlists layout rules picture test check whole deadref review trim-mismatch points clean
 
 all: netlists
 
@@ -53,6 +53,11 @@ deadref: venv netlists
 
 review: venv netlists
 	$(PYTHON) scripts/review_runs.py
+
+# Loop and start-up benches at tt, ff, ss, fs and sf and at -40, 27 and 125 C, into doc/loop_points.md
+points: venv netlists
+	python3 scripts/gen_points.py
+	$(PYTHON) scripts/points_table.py
 
 # Thirty mismatch samples of the trim at fast_hot and slow_cold, some CPU-hours
 trim-mismatch: venv netlists
