@@ -14,9 +14,9 @@ MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
-# Each repeat of a stalled run: extra options and largest step. Each of the last three passed a stall that
-# the defaults and smaller reltol or a 1 us step did not.
-ATTEMPTS = (("", 2e-6), (".options method=trap", 2e-6), (".options gmin=1e-11", 2e-6), ("", 0.4e-6))
+# Each attempt at a run: extra options and largest step. A larger gmin passed most of the stalls at
+# comparator decisions that the defaults met (10 pA at 1 V, 3 uV on the 300 kOhm tap), so it comes first.
+ATTEMPTS = ((".options gmin=1e-11", 2e-6), (".options method=trap", 2e-6), ("", 2e-6), ("", 0.4e-6))
 
 
 def bits(code):
@@ -205,8 +205,8 @@ def good_at(setting, code, volts, temp=None, vdd=None):
 def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
     """Reset delay with the rail 50 mV below its falling trip, after an edge from the start value.
 
-    Returns the falling trip, the delay, and the largest moves of vref within kick seconds after por_n
-    falls and after it rises again once the rail has returned to its start value.
+    Returns the falling trip, the delay, and the largest moves of vref within kick seconds after the
+    decision (cmp_raw falls) and after the release once the rail has returned to its start value.
     """
     fall, _ = trips(setting, code, rising=False)
     target = fall - below
@@ -220,16 +220,17 @@ def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
     time, rail, out, vref = plot["time"], plot["v(vcore)"], plot["v(por_n)"], plot["v(xtop.vref)"]
     began = measure.crossing(time, rail, target + 1e-4, "fall")
     low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", POWER_UP)
-    high = measure.crossing(time, out - 0.5 * rail, 0.0, "rise", back)
+    decided = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "fall", POWER_UP)
+    released = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "rise", back)
 
     def moved(moment, sign):
-        # from 1 us ahead of the edge, since out1 swings before por_n does
+        # from 1 us ahead of cmp_raw's edge, since out1 swings before it
         before = measure.value_at(time, vref, moment - 1e-6)
         inside = (time >= moment - 1e-6) & (time <= moment + kick)
         change = vref[inside] - before
         return float(change.min() if sign < 0 else change.max())
 
-    return fall, max(low - began, 0.0), moved(low, -1), moved(high, 1)
+    return fall, max(low - began, 0.0), moved(decided, -1), moved(released, 1)
 
 
 def command(name, measurement):

@@ -18,6 +18,10 @@ xmn2 out1 diode vss vss sg13_hv_nmos w=2u l=20u $ matched to xmn1
 
 * amplify to VDDIO levels
 xmn6 out2 out1 vss vss sg13_hv_nmos w=0.5u l=10u $ load density at 0.5 uA, no systematic offset
+* The Schmitt trigger's feedback kicks out2 through its input gates when good flips. With the
+* hysteresis switch opening slowly that kick reached out1 and turned a slow crossing back, so
+* out2 carries 40 fF, for about 0.1 us more delay.
+xcout2 out2 vss cap_cmim w=5.2u l=5.2u $ 40 fF
 
 * force vref across Rh
 * A follower inside a replica loop sets rhtop to vref, so inn sees gates only.
@@ -44,12 +48,12 @@ xmnhs hsink hmirror vss vss sg13_hv_nmos w=2u l=8u $ matched to xmnhd
 * decision falls back. The switch gate moves over some tens of ns, so its channel
 * charge leaves as a few nA, far below the copy, and cannot flip the
 * decision back.
-xmpsw1 swgate good vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
-xmpsw2 swgate ready vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
-xmpsw3 swgate refok vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge
-xmnsw1 swgate good sw1 vss sg13_hv_nmos w=1.5u l=20u $ three in series, as one 0.5/20
-xmnsw2 sw1 ready sw2 vss sg13_hv_nmos w=1.5u l=20u
-xmnsw3 sw2 refok sw3 vss sg13_hv_nmos w=1.5u l=20u
+xmpsw1 swgate good vddio vddio sg13_hv_pmos w=0.5u l=20u $ weak, slow gate edge as the switch closes
+xmpsw2 swgate ready vddio vddio sg13_hv_pmos w=0.5u l=2u
+xmpsw3 swgate refok vddio vddio sg13_hv_pmos w=0.5u l=2u
+xmnsw1 swgate good sw1 vss sg13_hv_nmos w=0.5u l=2u $ small, xmnsw4 sets the current
+xmnsw2 sw1 ready sw2 vss sg13_hv_nmos w=0.5u l=2u
+xmnsw3 sw2 refok sw3 vss sg13_hv_nmos w=0.5u l=2u
 xmnsw4 sw3 hmirror vss vss sg13_hv_nmos w=0.5u l=16u $ 44 nA, an eighth of the hysteresis copy
 xcsw swgate vss cap_cmim w=10u l=10u $ 150 fF, about 6 us from VDDIO to the switch threshold
 xmson out1 swgate hsink vss sg13_hv_nmos w=1u l=0.5u $ switch
@@ -87,7 +91,7 @@ xmnn1 okb good nand vss sg13_hv_nmos w=1.5u l=0.5u $ stack of three, three times
 xmnn2 nand ready nand2 vss sg13_hv_nmos w=1.5u l=0.5u
 xmnn3 nand2 refok nand3 vss sg13_hv_nmos w=1.5u l=0.5u
 xmnn4 nand3 hmirror vss vss sg13_hv_nmos w=0.5u l=16u $ 44 nA, release about 6 us after good
-xcok okb vss cap_cmim w=10u l=10u $ 150 fF
+xcok okb vddio cap_cmim w=10u l=10u $ 150 fF to vddio, so okb rises with a VDDIO ramp and holds reset
 xmpi4 ok_hv okb vddio vddio sg13_hv_pmos w=2u l=0.5u $ drives two HV inverter gates
 xmni4 ok_hv okb vss vss sg13_hv_nmos w=1u l=0.5u
 
