@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture test check whole deadref review trim-mismatch points clean
+.PHONY: all venv netlists layout rules picture test check whole deadref review trim-mismatch points margins clean
 
 all: netlists
 
@@ -58,6 +58,12 @@ review: venv netlists
 points: venv netlists
 	python3 scripts/gen_points.py
 	$(PYTHON) scripts/points_table.py
+
+# Saturation margins at the fifteen points, into doc/saturation_margins.md
+margins: venv netlists
+	python3 scripts/gen_points.py
+	-signoff sim build/points/ikat_points.toml margins --corner tt,ff,ss,fs,sf --at temp=-40,27,125 --samples 0 -j 2 --out build/margins
+	$(PYTHON) scripts/margins_table.py build/margins doc/saturation_margins.md
 
 # Thirty mismatch samples of the trim at fast_hot and slow_cold, some CPU-hours
 trim-mismatch: venv netlists

@@ -14,9 +14,11 @@ MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
-# Each attempt at a run: extra options and largest step. A larger gmin passed most of the stalls at
-# comparator decisions that the defaults met (10 pA at 1 V, 3 uV on the 300 kOhm tap), so it comes first.
-ATTEMPTS = ((".options gmin=1e-11", 2e-6), (".options method=trap", 2e-6), ("", 2e-6), ("", 0.4e-6))
+# Each attempt at a run: extra options and largest step. A larger gmin (10 pA at 1 V, 3 uV on the 300 kOhm
+# tap) passed most stalls at comparator decisions. The npn13G2 units of the bias still stalled some runs,
+# which passed with tight current and charge tolerances at about twice the time.
+ATTEMPTS = ((".options gmin=1e-11", 2e-6), (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16", 2e-6),
+            (".options method=trap", 2e-6), ("", 0.4e-6))
 
 
 def bits(code):
