@@ -66,7 +66,8 @@ def sweep(setting, name, entries, temp, vdd):
     return falls
 
 
-def measurement(setting):
+def choose(setting):
+    """The code whose falling trip at 27 C and 3.3 V lies nearest TARGET."""
     print(f"trim: search at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V", flush=True)
     fall, _ = monitor.bracket(setting, monitor.MID_CODE, SEARCH_TEMP, SEARCH_VDD)
     middle = predicted(fall + LAG)
@@ -80,7 +81,11 @@ def measurement(setting):
     code = nearest(measured)
     if code in (codes[0], codes[-1]) and 0 < code < 31 and abs(measured[code] - TARGET) > 0.55 * STEP:
         raise measure.MeasureError(f"the nearest code {code} lies at the edge of the measured codes")
+    return code
 
+
+def measurement(setting):
+    code = choose(setting)
     print(f"trim: chose code {code}; holding it at {setting.temp:g} C", flush=True)
     guess, _ = monitor.bracket(setting, code)
     entries = [(code, vdd, guess) for vdd in SUPPLIES]

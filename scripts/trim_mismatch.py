@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trimmed trip over 30 mismatch samples at fast_hot and slow_cold, written to doc/trim_mismatch.md"""
 
+import os
 import pathlib
 import re
 import statistics
@@ -11,20 +12,28 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "trim_mismatch"
 DOC = ROOT / "doc" / "trim_mismatch.md"
 CORNERS = ("fast_hot", "slow_cold")
-TEMPERATURES = "-40,125"
 SAMPLES = 30
-JOBS = 6
+JOBS = int(os.environ.get("JOBS", "6"))
 FIGURE = re.compile(r"^trip_error_mv = (\S+)$", re.M)
+CELLS = '["ikat_bias", "ikat_bgcore", "ikat_ea", "ikat_divider", "ikat_comparator", "ikat_levels"]'
 
 
-def run(corner):
+def configuration():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "signoff" / "ikat.toml").read_text()
+    text += f'\n[[bench]]\nname = "trim_hold"\ncommand = ".venv/bin/python -m ikat.trim_hold"\ncell = {CELLS}\n'
+    (FOLDER / "ikat.toml").write_text(text)
+    return FOLDER / "ikat.toml"
+
+
+def run(corner, config):
     out = FOLDER / corner
-    command = ["signoff", "sim", "signoff/ikat.toml", "trim", "--corner", corner, "--at", f"temp={TEMPERATURES}",
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "trim_hold", "--corner", corner,
                "--samples", str(SAMPLES), "-j", str(JOBS), "--out", str(out.relative_to(ROOT))]
     print(f"trim_mismatch: {' '.join(command)}", flush=True)
     subprocess.run(command, cwd=ROOT)
     errors, failed = [], []
-    for log in sorted(out.glob("spec/trim/*/command.log")):
+    for log in sorted(out.glob("spec/trim_hold/*/command.log")):
         found = FIGURE.findall(log.read_text(errors="replace"))
         if found:
             errors.append((log.parent.name, float(found[-1])))
@@ -40,8 +49,9 @@ def main():
              "its schematic.", "", "| Corner | Runs with a figure | Runs without | Worst error (mV) | Mean (mV) | 3 sigma (mV) |",
              "|---|---|---|---|---|---|"]
     status = 0
+    config = configuration()
     for corner in CORNERS:
-        errors, failed = run(corner)
+        errors, failed = run(corner, config)
         values = [value for _, value in errors]
         if len(values) < 2:
             lines.append(f"| {corner} | {len(values)} | {len(failed)} | | | |")
