@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture test check whole deadref review trim-mismatch points margins clean
+.PHONY: all venv netlists layout rules picture extracted test check whole deadref review trim-mismatch points margins clean
 
 all: netlists
 
@@ -33,40 +33,45 @@ rules: layout
 picture: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ikat_core.gds doc/core_layout.png
 
+# Own extracted netlist of the drawn core, with the schematic's selft
+extracted: layout
+	signoff extract signoff/ikat_core.toml ikat_bgcore
+	python3 layout/extracted.py ikat_bgcore
+
 # Tests of the measurement and layout-rule code
 test: venv netlists
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # Whole sign-off, as CI runs it
-check: test layout rules
+check: test layout rules extracted
 	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Whole circuit at typical and 27 C: trip, hysteresis and current
-whole: venv netlists
+whole: venv netlists extracted
 	signoff sim signoff/ikat.toml whole --corner tt --at temp=27 --samples 0
 	signoff sim signoff/ikat.toml current --corner tt --samples 0
 
 # Runs outside CI: a dead reference held in reset, and the review's corner runs
-deadref: venv netlists
+deadref: venv netlists extracted
 	scripts/deadref.sh
 
-review: venv netlists
+review: venv netlists extracted
 	$(PYTHON) scripts/review_runs.py
 
 # Loop and start-up benches at tt, ff, ss, fs and sf and at -40, 27 and 125 C, into doc/loop_points.md
-points: venv netlists
+points: venv netlists extracted
 	python3 scripts/gen_points.py
 	$(PYTHON) scripts/points_table.py
 
 # Saturation margins at the fifteen points, into doc/saturation_margins.md
-margins: venv netlists
+margins: venv netlists extracted
 	python3 scripts/gen_points.py
 	-signoff sim build/points/ikat_points.toml margins --corner tt,ff,ss,fs,sf --at temp=-40,27,125 --samples 0 -j 2 --out build/margins
 	$(PYTHON) scripts/margins_table.py build/margins doc/saturation_margins.md
 
 # Thirty mismatch samples of the trim at fast_hot and slow_cold, some CPU-hours
-trim-mismatch: venv netlists
+trim-mismatch: venv netlists extracted
 	$(PYTHON) scripts/trim_mismatch.py
 
 clean:

@@ -123,9 +123,13 @@ class Device:
         return [f"@n.{self.path}.n{self.kind}[{name}]" for name in ("vds", "vdss", "sdint")]
 
 
+# Schematic paths of devices in an extracted leaf, whose own names are Magic's, by instance path
+ALIASES = {}
+
+
 def local(path):
-    """Path inside the monitor, without the testbench's instance of ikat_top."""
-    return path.split(".", 1)[1]
+    """Path inside the monitor, without the testbench's instance of ikat_top, by schematic name."""
+    return ALIASES.get(path, path).split(".", 1)[1]
 
 
 # Netlist
@@ -179,8 +183,53 @@ def _instance(words):
     return words[end - 1]
 
 
-def devices(cells, statements, prefix=""):
-    """Every MOS and npn below the statements, each found by its instance path."""
+def _terminals(words):
+    """Nets, cell and the w and l of an x line."""
+    cell = _instance(words)
+    end = words.index(cell)
+    sizes = {word.split("=")[0]: word.split("=")[1] for word in words[end + 1:] if "=" in word}
+    return tuple(words[1:end]), cell, sizes.get("w"), sizes.get("l")
+
+
+def dummy(words):
+    """A device whose terminals but the bulk are one net carries no current and has no margin."""
+    nets, _, _, _ = _terminals(words)
+    return len(set(nets[:3])) == 1
+
+
+def schematic_aliases(cells, schematics, prefixes):
+    """Map each device of an extracted leaf to the schematic device with the same cell, nets and size.
+
+    schematics gives the schematic netlist text of each leaf, prefixes the instance paths of that leaf.
+    A device whose name is also the schematic's, or that no single schematic device matches, keeps its name.
+    """
+    aliases = {}
+    for leaf, text in schematics.items():
+        if leaf not in cells or leaf not in prefixes:
+            continue
+        drawn, _ = parse(text)
+        keys = {}
+        for statement in drawn.get(leaf, []):
+            words = statement.split()
+            if words[0][0] == "x":
+                keys.setdefault(_terminals(words), []).append(words[0])
+        names = {name for found in keys.values() for name in found}
+        for statement in cells[leaf]:
+            words = statement.split()
+            if words[0][0] != "x" or words[0] in names:
+                continue
+            match = keys.get(_terminals(words), [])
+            if len(match) == 1:
+                for prefix in prefixes[leaf]:
+                    aliases[f"{prefix}{words[0]}"] = f"{prefix}{match[0]}"
+    return aliases
+
+
+def devices(cells, statements, prefix="", instances=None):
+    """Every MOS and npn below the statements, each found by its instance path.
+
+    Shorted dummies are left out. instances, when given, collects the instance paths of each cell.
+    """
     found = []
     for statement in statements:
         words = statement.split()
@@ -194,7 +243,11 @@ def devices(cells, statements, prefix=""):
             raise MarginError(f"{path}: m= on an instance; repeat the instance instead")
         cell = _instance(words)
         if cell in cells:
-            found += devices(cells, cells[cell], f"{path}.")
+            if instances is not None:
+                instances.setdefault(cell, []).append(f"{path}.")
+            found += devices(cells, cells[cell], f"{path}.", instances)
+        elif (cell in MOS or cell in NPN) and dummy(words):
+            continue
         elif cell in MOS:
             found.append(Device(path, cell, MOS[cell]))
         elif cell in NPN:
@@ -204,17 +257,23 @@ def devices(cells, statements, prefix=""):
     return found
 
 
-def monitor_devices(*texts, top_cell=TOP_CELL):
-    """Devices of the one instance of the top cell in the bench; the bench's own loads are not judged."""
+def monitor_devices(*texts, top_cell=TOP_CELL, schematics=None):
+    """Devices of the one instance of the top cell in the bench; the bench's own loads are not judged.
+
+    schematics, {leaf: schematic text}, names the devices of leaves that are simulated extracted (see ALIASES).
+    """
     cells, top = parse(*texts)
     if top_cell not in cells:
         raise MarginError(f"{top_cell} is not defined")
     instances = [statement for statement in top if statement.startswith("x") and _instance(statement.split()) == top_cell]
     if len(instances) != 1:
         raise MarginError(f"the bench needs one instance of {top_cell}, not {len(instances)}")
-    found = devices(cells, instances)
+    paths = {}
+    found = devices(cells, instances, instances=paths)
     if not found:
         raise MarginError("no MOS or npn found")
+    ALIASES.clear()
+    ALIASES.update(schematic_aliases(cells, schematics or {}, paths))
     return found
 
 
@@ -414,7 +473,11 @@ def measurement(setting):
 
     # find the devices
     points, ends = state_points(setting, fall)
-    found = monitor_devices(setting.netlist.read_text(), simulate.TOP.read_text(), bench(points, [])(0))
+    schematics = {path.stem: path.read_text() for path in (simulate.ROOT / "spice").glob("ikat_*.spice")}
+    found = monitor_devices(setting.netlist.read_text(), simulate.TOP.read_text(), bench(points, [])(0),
+                            schematics=schematics)
+    if ALIASES:
+        print(f"margins: {len(ALIASES)} devices of extracted leaves named by their schematic twins", flush=True)
     check_exemptions(found)
     mos = sum(not device.npn for device in found)
     print(f"margins: {mos} MOS and {len(found) - mos} npn found in the netlist", flush=True)

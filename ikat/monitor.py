@@ -16,9 +16,10 @@ RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
 # Each attempt at a run: extra options and largest step. A larger gmin (10 pA at 1 V, 3 uV on the 300 kOhm
 # tap) passed most stalls at comparator decisions. The npn13G2 units of the bias still stalled some runs,
-# which passed with tight current and charge tolerances at about twice the time.
-ATTEMPTS = ((".options gmin=1e-11", 2e-6), (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16", 2e-6),
-            (".options method=trap", 2e-6), ("", 0.4e-6))
+# which passed with tight current and charge tolerances at about twice the time. Those crawl with KLU, so
+# the repeats go back to Sparse.
+ATTEMPTS = ((".options gmin=1e-11", 2e-6), (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16 sparse", 2e-6),
+            (".options method=trap sparse", 2e-6), (".options sparse", 0.4e-6))
 
 
 def bits(code):

@@ -9,8 +9,11 @@ mkdir -p "$folder"
 # Copy the netlists and apply the deliberate test bug
 cp -r spice "$folder/spice"
 patch -s -d "$folder" -p1 < tests/cases/deadref.patch
+# Simulate the drawn leaves from the patched schematics, since the bug is in their netlists
 sed -e "s#^schematic = \"spice/{cell}.spice\"#schematic = \"$folder/spice/{cell}.spice\"#" \
+    -e "/^# Drawn leaves/,/^# end of drawn leaves/d" \
     signoff/ikat.toml > "$folder/ikat.toml"
+! grep -q "^layout = " "$folder/ikat.toml" || { echo "deadref: the copy still simulates a drawn leaf"; exit 1; }
 grep -q "$folder/spice" "$folder/ikat.toml" || { echo "deadref: could not point the configuration at the copy"; exit 1; }
 printf '\n[[bench]]\nname = "deadref"\ndeck = "benches/deadref.sp"\n' >> "$folder/ikat.toml"
 

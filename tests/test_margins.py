@@ -202,3 +202,39 @@ def test_table_keeps_failures_and_misses(tmp_path):
 def test_table_without_runs_fails(tmp_path):
     assert table_script().main([str(tmp_path), str(tmp_path / "table.md")]) == 1
     assert not (tmp_path / "table.md").exists()
+
+
+# Devices of an extracted leaf, named by their schematic twins
+
+def test_extracted_devices_take_their_schematic_names():
+    extracted = "\n".join([
+        ".subckt ikat_top vddio vss",
+        "xcore vddio vss cell",
+        ".ends",
+        ".subckt cell vddio vss",
+        "X0 kick vbg vss vss sg13_hv_nmos ad=0.68p pd=4.68u w=2u l=1u",
+        "X1 hold kick vddio vddio sg13_hv_pmos w=0.5u l=2u",
+        "X2 vss vss vss vss npn13g2 nx=1",
+        "X3 a b vss vss sg13_hv_nmos w=1u l=1u",
+        ".ends",
+        "xtop vddio 0 ikat_top",
+    ])
+    schematic = "\n".join([
+        ".subckt cell vddio vss",
+        "xmsense kick vbg vss vss sg13_hv_nmos w=2u l=1u",
+        "xmholdp hold kick vddio vddio sg13_hv_pmos w=0.5u l=2u",
+        "xmother a b vss vss sg13_hv_nmos w=2u l=1u",
+        ".ends",
+    ])
+    found = margins.monitor_devices(extracted, schematics={"cell": schematic})
+    paths = sorted(device.path for device in found)
+    assert paths == ["xtop.xcore.x0", "xtop.xcore.x1", "xtop.xcore.x3"]
+    assert margins.local("xtop.xcore.x0") == "xcore.xmsense"
+    assert margins.local("xtop.xcore.x1") == "xcore.xmholdp"
+    assert margins.local("xtop.xcore.x3") == "xcore.x3"
+
+
+def test_a_shorted_dummy_is_not_judged():
+    assert margins.dummy("x2 vss vss vss vss npn13g2 nx=1".split())
+    assert not margins.dummy("x2 c b vss vss npn13g2 nx=1".split())
+    assert margins.dummy("x9 n1 n1 n1 vss sg13_hv_nmos w=1u l=1u".split())
