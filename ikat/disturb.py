@@ -152,8 +152,8 @@ def simulate(setting, line, name, saves=()):
     plot = monitor.run(setting, deck, name)
     monitor._good_at_start(plot)
     time, rail, por = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
-    fall = measure.trip(time, rail, por, "fall", line.marks["fall"][0])
-    rise = measure.trip(time, rail, por, "rise", line.marks["rise"][0])
+    fall = measure.trip(time, rail, por, "fall", line.marks["fall"][0], monitor.LEAD)
+    rise = measure.trip(time, rail, por, "rise", line.marks["rise"][0], monitor.LEAD)
     print(f"disturb: {name} run trips at {fall * 1e3:.2f} and {rise * 1e3:.2f} mV", flush=True)
     return plot, fall, rise
 

@@ -10,15 +10,16 @@ FAST_SLOPE = 2e3       # V/s, bracketing ramp at the rail
 SLOW_SLOPE = 10.0      # V/s, measuring ramp, so the comparator lags by well under 0.5 mV
 WINDOW = (0.005, 0.015)  # V, measuring window on the near and far side of the bracket
 LOW_RAIL = 0.93
+LEAD = 1e-6            # s, the rail is read this far ahead of an output's edge, 10 uV at SLOW_SLOPE
 MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
-# Each attempt at a run: extra options and largest step. A larger gmin (10 pA at 1 V, 3 uV on the 300 kOhm
-# tap) passed most stalls at comparator decisions. The npn13G2 units of the bias still stalled some runs,
-# which passed with tight current and charge tolerances at about twice the time. Those crawl with KLU, so
-# the repeats go back to Sparse.
-ATTEMPTS = ((".options gmin=1e-11", 2e-6), (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16 sparse", 2e-6),
+# Each attempt at a run: extra options and largest step. The npn13G2 units of the bias stalled runs at
+# comparator decisions. A larger gmin and 1e12 Ohm from every node to ground (together under 15 pA at 1 V,
+# 5 uV on the 300 kOhm tap) passed those seen with KLU. The repeats take tight current and charge
+# tolerances, which passed the rest at about twice the time, and go back to Sparse, since they crawl with KLU.
+ATTEMPTS = ((".options gmin=1e-11 rshunt=1e12", 2e-6), (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16 sparse", 2e-6),
             (".options method=trap sparse", 2e-6), (".options sparse", 0.4e-6))
 
 
@@ -181,10 +182,10 @@ def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_
     """Falling (and rising) trip in volts, bracketed and then measured under a slow ramp."""
     plot, turn = slow_run(setting, code, temp, vdd, rising, output, test_mode, force, slope=slope)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
-    measured_fall = measure.trip(time, rail, out, "fall", POWER_UP)
+    measured_fall = measure.trip(time, rail, out, "fall", POWER_UP, LEAD)
     if not rising:
         return measured_fall, None
-    return measured_fall, measure.trip(time, rail, out, "rise", turn)
+    return measured_fall, measure.trip(time, rail, out, "rise", turn, LEAD)
 
 
 def edges(time, rail, output, start=0.0):

@@ -17,7 +17,8 @@ def measurement(setting):
         monitor.ramp(points, fall - near, monitor.SLOW_SLOPE * rate)
         plot = monitor.run(setting, monitor.attempts(monitor.MID_CODE, points, points[-1][0]), f"rate{rate:g}")
         monitor._good_at_start(plot)
-        trips[rate] = measure.trip(plot["time"], plot["v(vcore)"], plot["v(por_n)"], "fall", monitor.POWER_UP)
+        trips[rate] = measure.trip(plot["time"], plot["v(vcore)"], plot["v(por_n)"], "fall", monitor.POWER_UP,
+                                    monitor.LEAD)
         print(f"ramp_rates: {monitor.SLOW_SLOPE * rate:g} V/s, falling trip {trips[rate] * 1e3:.3f} mV", flush=True)
     lag = (trips[1.0] - trips[FASTER]) / (FASTER - 1.0)
     return {"trip_slow_mv": trips[1.0] * 1e3, "trip_fast_mv": trips[FASTER] * 1e3,

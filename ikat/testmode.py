@@ -19,7 +19,7 @@ def sensed_trip(setting, code, output="por_n", test_mode=False, force=monitor.PA
     plot, _ = monitor.slow_run(setting, code, rising=False, output=output, test_mode=test_mode, force=force,
                                saves=("xtop.vsense", "xtop.vref"), slope=slope)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
-    moment = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", monitor.POWER_UP)
+    moment = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", monitor.POWER_UP) - monitor.LEAD
     sensed = measure.value_at(time, plot["v(xtop.vsense)"], moment)
     return measure.value_at(time, rail, moment), sensed, sensed - measure.value_at(time, plot["v(xtop.vref)"], moment)
 
@@ -39,7 +39,7 @@ def forced_flip(setting, threshold):
     plot = monitor.run(setting, deck, "forced")
     monitor._good_at_start(plot, "cmp_raw")
     time, core, raw = plot["time"], plot["v(vcore)"], plot["v(cmp_raw)"]
-    moment = measure.crossing(time, raw - 0.5 * core, 0.0, "fall", monitor.POWER_UP)
+    moment = measure.crossing(time, raw - 0.5 * core, 0.0, "fall", monitor.POWER_UP) - monitor.LEAD
     return measure.value_at(time, plot["v(force)"], moment)
 
 

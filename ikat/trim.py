@@ -59,7 +59,7 @@ def sweep(setting, name, entries, temp, vdd):
     time, core, por = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
     falls = []
     for (code, vddio, guess), (begin, finish) in zip(entries, windows):
-        fall = measure.trip(time, core, por, "fall", begin)
+        fall = measure.trip(time, core, por, "fall", begin, monitor.LEAD)
         if fall > guess + ABOVE or measure.crossing(time, por - 0.5 * core, 0.0, "fall", begin) > finish:
             raise measure.MeasureError(f"{name}: code {code} at {vddio:g} V did not trip inside its window")
         falls.append(fall)

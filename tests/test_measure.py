@@ -167,3 +167,12 @@ def test_time_in_a_state_and_span_within_a_window():
     assert disturb.span(time, np.array([0.0, 1.0, -2.0, 0.5, 0.0]), (0.0, 4.0)) == pytest.approx(3.0)
     with pytest.raises(measure.MeasureError):
         disturb.span(time, np.zeros(5), (5.0, 6.0))
+
+
+def test_trip_reads_the_rail_ahead_of_the_edge():
+    time = np.linspace(0.0, 10e-6, 1001)
+    rail = 1.2 - 1e3 * time                      # 1 mV/us down from 1.2 V
+    output = np.where(time < 5e-6, rail, 0.0)    # falls at 5 us
+    rail = np.where((time >= 4.9e-6) & (time < 5.2e-6), rail - 0.005, rail)  # the edge rings the rail
+    assert measure.trip(time, rail, output, "fall") == pytest.approx(1.195 - 0.005, abs=2e-4)
+    assert measure.trip(time, rail, output, "fall", lead=1e-6) == pytest.approx(1.196, abs=2e-5)
