@@ -41,6 +41,9 @@ xmnl3 cmpl cmp_hv 0 0 sg13_hv_nmos w=1u l=0.5u
 
 .save v(inp) v(inn) v(ok_hv) v(cmp_hv) v(vddio) i(vdd)
 
+* The falling decision stalled at fast_hot without a larger gmin and 1e12 Ohm from every node (10 pA at 1 V)
+.options gmin=1e-11 rshunt=1e12
+
 .control
 echo "comparator: transient to 1105 us"
 tran 10n 1105u 0 1u
