@@ -15,12 +15,16 @@ MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
-# Each attempt at a run: extra options and largest step. The npn13G2 units of the bias stalled runs at
-# comparator decisions. A larger gmin and 1e12 Ohm from every node to ground (together under 15 pA at 1 V,
-# 5 uV on the 300 kOhm tap) passed those seen with KLU. The repeats take tight current and charge
-# tolerances, which passed the rest at about twice the time, and go back to Sparse, since they crawl with KLU.
-ATTEMPTS = ((".options gmin=1e-11 rshunt=1e12", 2e-6), (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16 sparse", 2e-6),
-            (".options method=trap sparse", 2e-6), (".options sparse", 0.4e-6))
+# Each attempt at a run: extra options and largest step. The npn13G2 units of the bias stall some runs at
+# a comparator decision, and which settings pass a given run is hard to foresee. A larger gmin and 1e12 Ohm
+# from every node to ground (together under 15 pA at 1 V, 5 uV on the 300 kOhm tap) passed some with KLU,
+# a looser trtol on the same settings some others. Tight current and charge tolerances passed every run
+# tried, at two to four times the time, on Sparse, since they crawl with KLU.
+ATTEMPTS = ((".options gmin=1e-11 rshunt=1e12", 2e-6),
+            (".options gmin=1e-11 rshunt=1e12 trtol=3", 2e-6),
+            (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16 sparse", 2e-6),
+            (".options method=trap sparse", 2e-6),
+            (".options sparse", 0.4e-6))
 
 
 def bits(code):
