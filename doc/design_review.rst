@@ -25,8 +25,9 @@ First review
      - serious
      - 8 and 64 unit instances, the residual carried by the model's yield; 16
        and 128 if that yield falls under 99.7 %.
-     - Model yield and trimmed error (not built yet, pending); a 30-sample
-       mismatch run of the trim bench at 125 C outside CI (pending).
+     - Model yield and trimmed error (not built yet, pending); make
+       trim-mismatch, 30 samples trimmed at 27 C and held at -40 and 125 C at
+       fast_hot and slow_cold (started, not finished, pending).
    * - R2
      - A bandgap set to 1.2 V drifts +0.37 mV/K, +33 mV at 125 C after trim.
      - serious
@@ -64,7 +65,7 @@ First review
      - rppd resistor in a weak-inversion multiplier; 2 uA comparator pair
        sized for 0.5 us at typical.
      - reset_delay at every corner; response runs at ss 125 C and ff -40 C
-       outside CI (pending).
+       outside CI (make review, in doc/review_runs.md).
    * - R7
      - A strong-inversion multiplier with an rhigh hysteresis resistor spans
        12.8 to 43 mV of hysteresis.
@@ -82,14 +83,16 @@ First review
      - FORCE switch leakage at 125 C moves the trip by 2 mV per um of width.
      - minor
      - 0.3/2 um switch, 0.5 mV in the budget.
-     - A fast_hot run with FORCE at 0 V and at VDDIO (pending).
+     - make review: a fast_hot run with FORCE at 0 V and at VDDIO on the
+       switches of T1, in doc/review_runs.md.
    * - R10
      - Ramp lag of 2 to 4 mV at 50 to 200 V/s, and CI time.
      - minor
      - Trips measured in two phases: a bracket, then 10 V/s over a 20 mV
        window; the trim search on the comparator state.
      - Tests of the trip measurement with known crossings; CI time in the
-       README; a two-rate comparison run (pending).
+       README; make review compares 10 and 100 V/s at three corners, in
+       doc/review_runs.md.
    * - R11
      - Amplifier noise gives 1.1 mV at 3 sigma before resistor noise.
      - minor
@@ -139,3 +142,120 @@ Second review
      - In test mode FORCE joins the selected tap, which stays on vsense. With
        FORCE undriven the tester sweeps VCORE and reads CMP_OUT.
      - testmode_trip and testmode_step (codes 16 and 20).
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole monitor was read again, netlists and testbenches,
+with single-testbench runs at one corner. Rows named here are run by
+``signoff run``; make targets are run outside CI and write their results
+under doc/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - FORCE driven from 100 Ohm through the threshold, VCORE at its start
+       value, code 16: the comparator flips with FORCE 5.8 mV below the tap's
+       voltage at the normal-mode trip at tt, 22 mV at fast_hot, because the
+       single FORCE switch joins a live 300 kOhm tap.
+     - serious
+     - Force and sense apart: in test mode the tap joins FORCE through one
+       switch and FORCE reaches vsense through a second that carries no
+       current. FORCE is loaded as a tester's pin (50 pF, 1 nA).
+     - force_sense (±0.5 mV), testmode_trip and testmode_step at every
+       corner; R9's run on the new switches (make review).
+   * - T2
+     - The loop testbench finds no operating point at slow_cold 125 C.
+     - serious
+     - The loop testbench settles a transient from zero and starts its AC
+       runs from that state, printing vbg and va - vb there.
+     - phase_margin at every corner and temperature.
+   * - T3
+     - The comparator's replica loop (xmpa, xmpb, xmh, xccomp) is a feedback
+       amplifier whose stability is not shown.
+     - serious
+     - A Tian loop testbench of the replica loop as built.
+     - replica_phase_margin (at least 55 degrees) at every corner and
+       temperature.
+   * - T4
+     - A reference that stays at zero leaves vref at zero, and every rail
+       reads good, since ready does not look at the reference.
+     - serious
+     - refok compares the hysteresis current (vref over Rh) with an eighth
+       of the bias current and joins the output gate.
+     - make deadref: a copy with both start-up aids disabled rests dead at
+       tt and slow_cold, where por_n stays at 0 V for 600 us with ready
+       high. At fast_hot the patched copy starts by itself.
+   * - T5
+     - CI took 37.5 minutes on a clean clone.
+     - serious
+     - Rb and Rh from one 1 x 119 um unit (5 and 56 units); the trim testbench
+       makes four runs per point where it made fifteen power-ups.
+     - The time that .ci/run prints, in the README.
+   * - T13
+     - ±150 mV at 1 MHz on VDDIO resets the monitor with the rail 12 mV above
+       its falling trip, at tt, slow_cold and fast_hot.
+     - serious
+     - The comparator's input wells are fed from a filtered VDDIO and vsense
+       has 1 pF, cutting vsense's ripple from 56 to 8.3 mV peak to peak.
+     - vddio_ripple at 100 kHz, 1 MHz and 10 MHz at every corner; the disturb
+       testbench prints vsense and vref peak to peak at 1 MHz.
+   * - T6
+     - A slow ramp that chattered would pass, since the trip takes the first
+       crossing.
+     - minor
+     - The whole testbench counts por_n's edges in its slow-ramp run.
+     - single_edges at every corner and temperature.
+   * - T7
+     - A 1 us VDDIO step moves vsense and vref together by about 9 mV; after
+       a trip a step from 3.0 to 3.6 V released por_n 6 mV below the rising
+       trip at tt.
+     - minor
+     - The hysteresis switch and the release of ok_hv slew on 44 nA, so a
+       glitch of good under about 6 us changes neither.
+     - vddio_step_good and vddio_step_reset at every corner.
+   * - T8
+     - The input pair kicks vref when it decides and releases.
+     - minor
+     - None needed; the kick recovers in a few microseconds.
+     - The response testbench prints vref_kick_reset_mv and
+       vref_kick_release_mv.
+   * - T9
+     - Test mode read the falling trip 0.70 to 0.88 mV above normal mode.
+     - minor
+     - After T1 the comparator flips at the same vsense - vref in both modes
+       (34 and 28 uV at tt) and test mode reads 0.09 mV below normal mode,
+       with 1 nA into FORCE. The cause in the former single switch was not
+       traced, since that circuit is gone.
+     - testmode_trip at every corner.
+   * - T10
+     - ``make whole`` ran four whole runs.
+     - minor
+     - It runs tt at 27 C alone.
+     - The Makefile.
+   * - T11
+     - A run that passed on a repeat with other integration settings said so
+       only in its log.
+     - minor
+     - Every command testbench prints the repeat used as the figure attempt.
+     - The report of every run.
+   * - T12
+     - The README's table named an older commit and called ikat_bgcore
+       hand-written.
+     - minor
+     - The table names the final run; generated netlists are named as such.
+     - The README.
+   * - T14
+     - With VCORE at 1.090 V while VDDIO ramps in 10 us, por_n ends high at
+       tt, slow_cold and fast_hot: release depends on the order of the rails.
+     - minor
+     - The hysteresis stays on until good, ready and refok are all high.
+     - rail_order at every corner; the disturb testbench prints the highest
+       por_n while VDDIO ramps with the rail 20 mV below the falling trip.

@@ -127,6 +127,11 @@ class Device:
 ALIASES = {}
 
 
+def named(path):
+    """Instance path by schematic name, with the extracted name after it where they differ."""
+    return f"{ALIASES[path]} ({path.rsplit('.', 1)[1]})" if path in ALIASES else path
+
+
 def local(path):
     """Path inside the monitor, without the testbench's instance of ikat_top, by schematic name."""
     return ALIASES.get(path, path).split(".", 1)[1]
@@ -419,8 +424,8 @@ def figures(rows, found, drift, exempt=EXEMPT):
     below = sorted((margin, row_state, path) for row_state, path, margin in rows
                    if margin * 1e3 < THRESHOLD_MV and exemption(local(path), row_state, exempt) is None)
     for margin, row_state, path in below:
-        print(f"margins: {path} has {margin * 1e3:.1f} mV in the {row_state} state", flush=True)
-    print(f"margins: worst {least * 1e3:.1f} mV, {device} in the {state} state", flush=True)
+        print(f"margins: {named(path)} has {margin * 1e3:.1f} mV in the {row_state} state", flush=True)
+    print(f"margins: worst {least * 1e3:.1f} mV, {named(device)} in the {state} state", flush=True)
     judged = {path for row_state, path, _ in rows if exemption(local(path), row_state, exempt) is None}
     return {"worst_mv": least * 1e3,
             "worst_idle_mv": worst([row for row in rows if row[0] == "idle"], exempt)[0] * 1e3,
@@ -503,7 +508,7 @@ def write_table(setting, fall, rows, backwards, exempt=EXEMPT):
              "state,device,margin_mv,reversed,exempt"]
     for state, path, margin in rows:
         reason = exemption(local(path), state, exempt) or ""
-        lines.append(f"{state},{path},{margin * 1e3:.3f},{int((state, path) in backwards)},\"{reason}\"")
+        lines.append(f"{state},{named(path)},{margin * 1e3:.3f},{int((state, path) in backwards)},\"{reason}\"")
     (setting.folder / TABLE).write_text("\n".join(lines) + "\n")
 
 
