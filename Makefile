@@ -34,8 +34,11 @@ picture: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ikat_core.gds doc/core_layout.png
 
 # Own extracted netlist of the drawn core, with the schematic's selft
+# Magic's extraction runs on a copy of the core's configuration without the own netlist, which it makes.
 extracted: layout
-	signoff extract signoff/ikat_core.toml ikat_bgcore
+	sed -e '/^# Own extraction/,/^extracted = /d' signoff/ikat_core.toml > build/layout/ikat_core_magic.toml
+	! grep -q '^extracted' build/layout/ikat_core_magic.toml
+	signoff extract build/layout/ikat_core_magic.toml ikat_bgcore
 	python3 layout/extracted.py ikat_bgcore
 
 # Tests of the measurement and layout-rule code
