@@ -114,8 +114,24 @@ def attempts(code, rail, end, **settings):
     return lambda attempt: fixture(code, rail, end, attempt=attempt, **settings)
 
 
+HOT = 100.0             # C, from here on runs take Sparse
+
+
 def run(setting, deck, name, temp=None, vdd=None):
-    return simulate.run(setting, deck, name, temp, vdd, attempts=len(ATTEMPTS))
+    """Simulate a fixture, each attempt in turn.
+
+    KLU took four times as long as Sparse for the same power-up at fast_hot and 125 C, while at -40 C it
+    was eight times faster with the extracted core, so hot runs take Sparse on every attempt.
+    """
+    hot = (setting.temp if temp is None else float(temp)) >= HOT
+
+    def text(attempt):
+        body = deck(attempt)
+        if hot and ".options sparse" not in body:
+            body = body.replace(".options ", ".options sparse ", 1)
+        return body
+
+    return simulate.run(setting, text, name, temp, vdd, attempts=len(ATTEMPTS))
 
 
 def ramp(points, target, slope):
