@@ -24,7 +24,7 @@ ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`, then `signoff run` on signoff/ikat.toml and signoff/ikat_core.toml) on a clean clone of commit fe39fc7 with an empty HOME, on 2026-12-25. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only. The other four blocks are simulated from their schematics with estimated wire loads. "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, then `signoff run`) on a clean clone of commit fe39fc7 with an empty HOME, on 2026-12-25. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from `signoff run signoff/ikat_core.toml` on that clone right after it, since .ci/run stopped before that configuration. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only. The other four blocks are simulated from their schematics with estimated wire loads. "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
