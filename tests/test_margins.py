@@ -10,10 +10,33 @@ from ikat import margins, raw
 
 CASES = pathlib.Path(__file__).parent / "cases"
 NETLIST = CASES / "margins_cell.spice"
-STATES = CASES / "margins_states.raw"
+STATES = CASES / "margins_states.txt"
 ENDS = [(0.002, 500e-6), (0.001, 550e-6), (0.0, 600e-6)]
 NONE_EXEMPT = ()
 BOTH = margins.STATES
+
+
+def raw_text(table):
+    """An ngspice ASCII raw file of the typed table: a comment, the vector names, then one row per point."""
+    lines = [line for line in table.read_text().split("\n") if line and not line.startswith("#")]
+    names, rows = lines[0].split("\t"), [line.split("\t") for line in lines[1:]]
+    kinds = ["time" if name == "time" else "voltage" if name in ("v(vcore)", "v(por_n)") else "unknown" for name in names]
+    text = ["Title: saturation-margin test case, values typed to give known margins", "Date: none",
+            "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}",
+            "Variables:"]
+    text += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    text.append("Values:")
+    for index, row in enumerate(rows):
+        text.append(f" {index}\t{float(row[0]):.9e}")
+        text += [f"\t{float(value):.9e}" for value in row[1:]]
+    return "\n".join(text) + "\n"
+
+
+@pytest.fixture
+def states(tmp_path):
+    path = tmp_path / "margins_states.raw"
+    path.write_text(raw_text(STATES))
+    return path
 
 
 @pytest.fixture
@@ -130,8 +153,8 @@ def test_no_balanced_state_fails():
 
 # Whole analysis of a raw file
 
-def test_margins_from_a_raw_file(found):
-    plot = raw.last(STATES)
+def test_margins_from_a_raw_file(found, states):
+    plot = raw.last(states)
     rows, moments, drift, backwards = margins.analyse(plot, found, ENDS, 27.0, NONE_EXEMPT)
     assert moments == {"idle": pytest.approx(400e-6), "balanced": pytest.approx(550e-6)}
     table = {(state, path): margin for state, path, margin in rows}
@@ -151,8 +174,8 @@ def test_margins_from_a_raw_file(found):
     assert margins.figures(rows, found, drift, NONE_EXEMPT)["devices_below"] == 1
 
 
-def test_truncated_raw_fails(tmp_path):
-    data = STATES.read_bytes()
+def test_truncated_raw_fails(states, tmp_path):
+    data = states.read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[: len(data) - 40])
     with pytest.raises(raw.RawError):
@@ -162,12 +185,12 @@ def test_truncated_raw_fails(tmp_path):
         raw.last(cut)
 
 
-def test_missing_vector_fails(found, tmp_path):
-    plot = raw.last(STATES)
+def test_missing_vector_fails(found, states):
+    plot = raw.last(states)
     del plot["v(@q.xtop.xq1.qnpn13g2[vbc])"]
     with pytest.raises(margins.MarginError, match="vbc"):
         margins.analyse(plot, found, ENDS, 27.0, NONE_EXEMPT)
-    plot = raw.last(STATES)
+    plot = raw.last(states)
     plot["v(@n.xtop.xa.xmp.nsg13_hv_pmos[vds])"] = -plot["v(@n.xtop.xa.xmp.nsg13_hv_pmos[vds])"]
     with pytest.raises(margins.MarginError):
         margins.analyse(plot, found, ENDS, 27.0, NONE_EXEMPT)
