@@ -16,15 +16,21 @@ POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
 # Each attempt at a run: extra options and largest step. The npn13G2 units of the bias stall some runs at
-# a comparator decision, and which settings pass a given run is hard to foresee. A larger gmin and 1e12 Ohm
-# from every node to ground (together under 15 pA at 1 V, 5 uV on the 300 kOhm tap) passed some with KLU,
-# a looser trtol on the same settings some others. Tight current and charge tolerances passed every run
-# tried, at two to four times the time, on Sparse, since they crawl with KLU.
+# a comparator decision, and which settings pass a given run is hard to foresee. Ten runs that had
+# stalled were repeated with one change each: a 0.5 us largest step passed 9 at one and a half to two
+# times the time, chgtol=1e-16 passed 8 at about twice the time, Sparse in place of KLU 7, method=trap 3,
+# and itl4=5 none; the misses of the first three differ. Every attempt keeps gmin=1e-11 and 1e12 Ohm from
+# every node, so that the figures do not move with the attempt: gmin=1e-10 also passed 8, but moved a
+# trip by 1.2 mV through the leakage it adds at the tap. Tight current tolerances on Sparse passed more,
+# at up to 28 minutes a run at -40 C, so they are left out.
 ATTEMPTS = ((".options gmin=1e-11 rshunt=1e12", 2e-6),
+            (".options gmin=1e-11 rshunt=1e12", 0.5e-6),
+            (".options gmin=1e-11 rshunt=1e12 sparse", 2e-6),
+            (".options gmin=1e-11 rshunt=1e12 chgtol=1e-16", 2e-6),
+            (".options gmin=1e-11 rshunt=1e12 sparse", 0.5e-6),
+            (".options gmin=1e-11 rshunt=1e12 chgtol=1e-16 sparse", 2e-6),
             (".options gmin=1e-11 rshunt=1e12 trtol=3", 2e-6),
-            (".options gmin=1e-11 abstol=1e-14 chgtol=1e-16 sparse", 2e-6),
-            (".options method=trap sparse", 2e-6),
-            (".options sparse", 0.4e-6))
+            (".options gmin=1e-11 rshunt=1e12 method=trap sparse", 2e-6))
 
 
 def bits(code):
@@ -127,7 +133,7 @@ def run(setting, deck, name, temp=None, vdd=None):
 
     def text(attempt):
         body = deck(attempt)
-        if hot and ".options sparse" not in body:
+        if hot and "sparse" not in body:
             body = body.replace(".options ", ".options sparse ", 1)
         return body
 
