@@ -15,14 +15,15 @@ MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
-# Each attempt at a run: extra options and largest step. The npn13G2 units of the bias stall some runs at
-# a comparator decision, and which settings pass a given run is hard to foresee. Ten runs that had
-# stalled were repeated with one change each: a 0.5 us largest step passed 9 at one and a half to two
-# times the time, chgtol=1e-16 passed 8 at about twice the time, Sparse in place of KLU 7, method=trap 3,
-# and itl4=5 none; the misses of the first three differ. Every attempt keeps gmin=1e-11 and 1e12 Ohm from
-# every node, so that the figures do not move with the attempt: gmin=1e-10 also passed 8, but moved a
-# trip by 1.2 mV through the leakage it adds at the tap. Tight current tolerances on Sparse passed more,
-# at up to 28 minutes a run at -40 C, so they are left out.
+# Each attempt at a run: extra options and largest step. The npn13G2 units of the bias are named when
+# some runs stall at a comparator decision, and which settings pass a given run is hard to foresee. Nine
+# runs that had stalled were repeated with one change each: a 0.5 us largest step passed 8 at one and a
+# half to two times the time, chgtol=1e-16 passed 8 at about twice the time, Sparse in place of KLU 5,
+# method=trap 3 and itl4=5 none; the misses of the first three differ (note "Whole-monitor runs stalled
+# at events"). Every attempt keeps gmin=1e-11 and 1e12 Ohm from every node, so that a figure does not
+# move with the attempt: gmin=1e-10 passed 6, but moved a trip by 1.2 mV through the leakage it adds at
+# the tap. Tight current tolerances on Sparse passed more, at up to 28 minutes a run at -40 C, so they
+# are left out.
 ATTEMPTS = ((".options gmin=1e-11 rshunt=1e12", 2e-6),
             (".options gmin=1e-11 rshunt=1e12", 0.5e-6),
             (".options gmin=1e-11 rshunt=1e12 sparse", 2e-6),
@@ -183,20 +184,21 @@ def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False,
 
 
 def slow_run(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
-             saves=(), slope=FAST_SLOPE):
+             saves=(), slope=FAST_SLOPE, measuring=SLOW_SLOPE):
     """The slow-ramp run through the bracketed trips; returns the plot and the time the rail turns.
 
-    slope is the bracket's; FORCE loaded as a tester's pin (50 pF on the tap) needs a slower one.
+    slope is the bracket's and measuring the slow ramp's; FORCE loaded as a tester's pin (50 pF on the
+    tap) needs slower ones.
     """
     fall, rise = bracket(setting, code, temp, vdd, output, test_mode, force, slope)
     near, far = WINDOW
     points = powered(setting.vcore)
     ramp(points, fall + far, FAST_SLOPE)
-    ramp(points, fall - near, SLOW_SLOPE)
+    ramp(points, fall - near, measuring)
     turn = points[-1][0]
     if rising:
         ramp(points, rise - far, FAST_SLOPE)
-        ramp(points, rise + near, SLOW_SLOPE)
+        ramp(points, rise + near, measuring)
     deck = attempts(code, points, points[-1][0], force_en=int(test_mode), force=force, saves=saves)
     plot = run(setting, deck, f"trip_code{code}", temp, vdd)
     _good_at_start(plot, output)

@@ -12,12 +12,16 @@ FORCE_ABOVE = 0.004    # V, start of the slow ramp above it
 FORCE_BELOW = 0.005    # V, end of the slow ramp below it
 FORCE_SLOPE = 20.0     # V/s, 20 uV of comparator lag at most
 PIN_SLOPE = monitor.FAST_SLOPE / 5  # V/s, bracket with 50 pF on the 300 kOhm tap, a 15 us lag
+# V/s, measuring ramp with 50 pF on the tap: at slow_cold the tap's 450 kOhm and the pin lag vsense by
+# about 23 us, which read the trip 0.23 mV low at 10 V/s and 0.06 mV low here
+PIN_MEASURING = monitor.SLOW_SLOPE / 4
 
 
-def sensed_trip(setting, code, output="por_n", test_mode=False, force=monitor.PAD, slope=monitor.FAST_SLOPE):
+def sensed_trip(setting, code, output="por_n", test_mode=False, force=monitor.PAD, slope=monitor.FAST_SLOPE,
+                measuring=monitor.SLOW_SLOPE):
     """Falling trip, with vsense and vsense - vref at that moment."""
     plot, _ = monitor.slow_run(setting, code, rising=False, output=output, test_mode=test_mode, force=force,
-                               saves=("xtop.vsense", "xtop.vref"), slope=slope)
+                               saves=("xtop.vsense", "xtop.vref"), slope=slope, measuring=measuring)
     time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
     moment = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", monitor.POWER_UP) - monitor.LEAD
     sensed = measure.value_at(time, plot["v(xtop.vsense)"], moment)
@@ -49,7 +53,8 @@ def measurement(setting):
           f"with vsense at {sensed * 1e3:.2f} mV, {offset * 1e6:.0f} uV from vref", flush=True)
     tested = {}
     for code, leak in ((monitor.MID_CODE, LEAK), (OTHER_CODE, -LEAK)):
-        tested[code], level, offset = sensed_trip(setting, code, "cmp_raw", True, monitor.tester_pin(leak), PIN_SLOPE)
+        tested[code], level, offset = sensed_trip(setting, code, "cmp_raw", True, monitor.tester_pin(leak), PIN_SLOPE,
+                                                   PIN_MEASURING)
         print(f"testmode: test mode, code {code}, {leak * 1e9:+.0f} nA into FORCE, cmp_raw falls at "
               f"{tested[code] * 1e3:.2f} mV with vsense at {level * 1e3:.2f} mV, {offset * 1e6:.0f} uV from vref",
               flush=True)
