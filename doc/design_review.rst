@@ -192,7 +192,8 @@ under doc/.
        of the bias current and joins the output gate.
      - make deadref: a copy with both start-up aids disabled rests dead at
        tt and slow_cold, where por_n stays at 0 V for 600 us with ready
-       high. At fast_hot the patched copy starts by itself.
+       high. At fast_hot the patched copy starts by itself. Last run on
+       commit e0da6a4, after the comparator's last change.
    * - T5
      - CI took 37.5 minutes on a clean clone.
      - serious
