@@ -18,10 +18,9 @@ xmn2 out1 diode vss vss sg13_hv_nmos w=2u l=20u $ matched to xmn1
 
 * amplify to VDDIO levels
 xmn6 out2 out1 vss vss sg13_hv_nmos w=0.5u l=10u $ load density at 0.5 uA, no systematic offset
-* The Schmitt trigger's feedback kicks out2 through its input gates when good flips. With the
-* hysteresis switch opening slowly that kick reached out1 and turned a slow crossing back, so
-* out2 carries 40 fF, for about 0.1 us more delay.
-xcout2 out2 vss cap_cmim w=5.2u l=5.2u $ 40 fF
+* The first inverter kicks out2 through its gate when good flips, which once reached out1 and
+* turned a slow crossing back, so out2 carries 40 fF, for about 0.1 us more delay.
+xcout2 out2 vss cap_cmim w=10u l=10u $ 150 fF
 
 * force vref across Rh
 * A follower inside a replica loop sets rhtop to vref, so inn sees gates only.
@@ -59,14 +58,11 @@ xcsw swgate vss cap_cmim w=10u l=10u $ 150 fF, about 6 us from VDDIO to the swit
 xmson out1 swgate hsink vss sg13_hv_nmos w=1u l=0.5u $ switch
 
 * buffer the decision
-* A Schmitt trigger reads out2, so the small kick of the switch edge on out1
-* cannot turn a slow crossing back.
-xmps1 pmid out2 vddio vddio sg13_hv_pmos w=1u l=0.5u
-xmps2 good out2 pmid vddio sg13_hv_pmos w=1u l=0.5u
-xmns1 nmid out2 vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmns2 good out2 nmid vss sg13_hv_nmos w=0.5u l=0.5u
-xmnfb vddio good nmid vss sg13_hv_nmos w=0.5u l=0.5u $ feedback, sets the upper trip
-xmpfb vss good pmid vddio sg13_hv_pmos w=0.5u l=0.5u $ feedback, sets the lower trip
+* A plain inverter reads out2. A Schmitt trigger here once kept the hysteresis switch's kick from
+* turning a slow crossing back, but that switch now opens over microseconds, and the Schmitt
+* trigger's regenerative edge stalled ngspice at many decisions.
+xmpi1 good out2 vddio vddio sg13_hv_pmos w=0.5u l=0.5u $ minimum, little overlap to kick out2 when good flips
+xmni1 good out2 vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmpi2 bad good vddio vddio sg13_hv_pmos w=1u l=0.5u
 xmni2 bad good vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmpi3 cmp_hv bad vddio vddio sg13_hv_pmos w=2u l=0.5u $ drives an HV inverter gate

@@ -16,3 +16,5 @@ Two changes were needed, because the first alone still left one glitch at fast_h
 - out2 is read by a Schmitt trigger, so a kick of some tens of mV on out2 cannot turn a crossing back.
 
 The Schmitt trigger raised the trip point on out2 and the delay at tt grew from 0.39 us to 0.43 us. The second-stage NMOS was then shortened from w=1u l=20u to w=0.5u l=10u at the same W/L, which cut its Miller capacitance on out1 and brought the delay to 0.27 us at tt and 0.31 us at slow_cold with 0.7 uA bias. Every run now gives 4 edges.
+
+The Schmitt trigger was later replaced by a minimum inverter with 150 fF on out2, because its regenerative edge stalled the simulator (note "The Schmitt trigger after the second stage stalled the simulator").
