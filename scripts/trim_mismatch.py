@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trimmed trip over 30 mismatch samples at fast_hot and slow_cold, written to doc/trim_mismatch.md"""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -13,7 +14,7 @@ FOLDER = ROOT / "build" / "trim_mismatch"
 DOC = ROOT / "doc" / "trim_mismatch.md"
 CORNERS = ("fast_hot", "slow_cold")
 SAMPLES = 30
-JOBS = int(os.environ.get("JOBS", "6"))
+JOBS = int(os.environ.get("JOBS", "3"))  # per corner; both corners run at once
 FIGURE = re.compile(r"^trip_error_mv = (\S+)$", re.M)
 CELLS = '["ikat_bias", "ikat_bgcore", "ikat_ea", "ikat_divider", "ikat_comparator", "ikat_levels"]'
 
@@ -51,8 +52,9 @@ def main(simulate=True):
              "|---|---|---|---|---|---|"]
     status = 0
     config = configuration()
-    for corner in CORNERS:
-        errors, failed = run(corner, config, simulate)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        results = list(pool.map(lambda corner: run(corner, config, simulate), CORNERS))
+    for corner, (errors, failed) in zip(CORNERS, results):
         values = [value for _, value in errors]
         if len(values) < 2:
             lines.append(f"| {corner} | {len(values)} of {SAMPLES} | {len(failed)} | | | |")
