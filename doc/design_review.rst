@@ -198,7 +198,10 @@ under doc/.
      - CI took 37.5 minutes on a clean clone.
      - serious
      - Rb and Rh from one 1 x 119 um unit (5 and 56 units); the trim testbench
-       makes four runs per point where it made fifteen power-ups.
+       makes four runs per point where it made fifteen power-ups. With the
+       drawn core, repeats of stalled runs took CI to 48 minutes; the
+       comparator's Schmitt trigger, whose edge caused the stalls, is now a
+       plain inverter, and the repeats cost about one run each.
      - The time that .ci/run prints, in the README.
    * - T13
      - ±150 mV at 1 MHz on VDDIO resets the monitor with the rail 12 mV above
@@ -231,10 +234,13 @@ under doc/.
    * - T9
      - Test mode read the falling trip 0.70 to 0.88 mV above normal mode.
      - minor
-     - After T1 the comparator flips at the same vsense - vref in both modes
-       (34 and 28 uV at tt) and test mode reads 0.09 mV below normal mode,
-       with 1 nA into FORCE. The cause in the former single switch was not
-       traced, since that circuit is gone.
+     - After T1 the comparator flips at the same vsense - vref in both modes.
+       With FORCE loaded as a tester's pin, test mode reads lower by the
+       tester's 1 nA on the tap (0.45 mV at vsense at slow_cold, 0.8 mV of
+       rail); the test-mode runs measure under 2.5 V/s so the pin's 50 pF
+       does not add a lag. The same test-mode deck moved by 0.94 mV with the
+       simulator's node shunt (1e12 against 1e11 Ohm), of the size of the
+       former offset; its node was not found (note on the test-mode offset).
      - testmode_trip at every corner.
    * - T10
      - ``make whole`` ran four whole runs.

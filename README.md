@@ -117,5 +117,5 @@ A single testbench can be run at one corner while designing, for example `signof
 ## Notes on the tools
 
 - `signoff extract` writes every npn13G2 of the drawn core without the schematic's `selft=0`, so the kit's default turns self-heating on, which stalled the cold runs. layout/extracted.py takes Magic's netlist, gives those units `selft=0` and changes nothing else, and both configurations sign off on it through their `extracted` key. Its capacitance is Magic's.
-- Magic leaves the body of each rppd unit as a node of its own, tied to ground through 1e15 Ohm, and about 580 of the core's 830 fF sit on those nodes. With Sparse 1.3 that fill-in made the monitor's runs up to nine times slower, so the runs use KLU. A run that stalls is repeated with tighter tolerances on Sparse, where KLU crawled.
-- ngspice stalls ("timestep too small") at some comparator decisions on the bias block's npn13G2 units. ikat/monitor.py repeats such a run with other settings and prints the attempt that made each figure as `attempt`.
+- Magic leaves the body of each rppd unit as a node of its own, tied to ground through 1e15 Ohm, and about 580 of the core's 830 fF sit on those nodes. With Sparse 1.3 that fill-in made the monitor's runs up to nine times slower at -40 C, so the runs use KLU below 100 C and Sparse above, where KLU was four times slower.
+- ngspice stalled ("timestep too small") at about one comparator decision in four, naming an npn13G2 of the bias block. Each stall inspected came where the comparator's Schmitt trigger flipped: Newton failed on a long step across its regenerative edge, and no shorter step converged. By a reading of ngspice's source, not tested with a changed build, the shorter steps start from the failed iterate, at which the kit's compiled MOS models evaluate. The Schmitt trigger is now a plain inverter (note "The Schmitt trigger after the second stage stalled the simulator"). A run that still stalls is repeated by ikat/monitor.py with a shorter largest step, the other solver, a tighter chgtol, trtol=3 or method=trap in turn, each about the cost of one run, with gmin and the shunt kept the same so that a figure does not move with the attempt; each bench prints the attempt that made its figures as `attempt` (note "Whole-monitor runs stalled at events").
