@@ -103,7 +103,16 @@ def table(bench, results, bounds):
     return lines
 
 
-def document(results, seconds, bounds, config):
+def made_from():
+    """The commit the runs were made from, and whether spice/ or ikat/ differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "ikat"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return f"commit {commit}{' with uncommitted changes to spice/ or ikat/' if dirty else ''}"
+
+
+def document(results, seconds, bounds, config, made):
     failures = sum(1 for bench, processes in results.items() for process in PROCESSES for temp in TEMPERATURES
                    if not isinstance(processes.get(process, {}).get(temp), dict)
                    or verdict(bench, processes[process][temp], bounds) != "met")
@@ -112,7 +121,8 @@ def document(results, seconds, bounds, config):
              "These tables hold the bandgap loop bench and the start-up bench at the five process corners "
              "(tt, ff, ss, fs and sf) and at -40, 27 and 125 C, with VDDIO at 3.3 V and VCORE at 1.2 V. "
              "Passives and bipolars follow the MOS corner at ff and ss and stay typical at tt, fs and sf. "
-             f"The runs used the configuration {config.relative_to(ROOT) if config.is_relative_to(ROOT) else config}.", "",
+             f"The runs used the configuration {config.relative_to(ROOT) if config.is_relative_to(ROOT) else config}, "
+             f"made from {made}.", "",
              "A point is met when every figure that a row of the specification bounds lies within that row's "
              "limit. A point whose bench stopped shows the reason that signoff printed. "
              f"Of the {len(results) * len(PROCESSES) * len(TEMPERATURES)} points, {failures} failed or missed a limit.", ""]
@@ -133,6 +143,7 @@ def main():
         print(f"points_table: no configuration {arguments.config}; run scripts/gen_points.py first", file=sys.stderr)
         return 1
     bounds = limits()
+    made = made_from()
 
     # run each bench at each process
     results, seconds = {}, {}
@@ -151,7 +162,7 @@ def main():
 
     # write the document
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(document(results, seconds, bounds, arguments.config.resolve()))
+    arguments.output.write_text(document(results, seconds, bounds, arguments.config.resolve(), made))
     print(f"points_table: wrote {arguments.output}", flush=True)
     return 0
 
