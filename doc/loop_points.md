@@ -2,7 +2,7 @@
 
 # Loop and start-up over fifteen points
 
-These tables hold the bandgap loop bench and the start-up bench at the five process corners (tt, ff, ss, fs and sf) and at -40, 27 and 125 C, with VDDIO at 3.3 V and VCORE at 1.2 V. Passives and bipolars follow the MOS corner at ff and ss and stay typical at tt, fs and sf. The runs used the configuration build/points/ikat_points.toml.
+These tables hold the bandgap loop bench and the start-up bench at the five process corners (tt, ff, ss, fs and sf) and at -40, 27 and 125 C, with VDDIO at 3.3 V and VCORE at 1.2 V. Passives and bipolars follow the MOS corner at ff and ss and stay typical at tt, fs and sf. The runs used the configuration build/points/ikat_points.toml, made from commit 9b3fae1.
 
 A point is met when every figure that a row of the specification bounds lies within that row's limit. A point whose bench stopped shows the reason that signoff printed. Of the 30 points, 0 failed or missed a limit.
 
@@ -26,7 +26,7 @@ A point is met when every figure that a row of the specification bounds lies wit
 | sf | 27 | 1.042 | 6.046e-05 | 83.69 | 0.1109 | 89.27 | met |
 | sf | 125 | 1.04 | -0.0004146 | 83.49 | 0.1065 | 90.32 | met |
 
-The loop bench took 185 s of wall time for its 15 points.
+The loop bench took 224 s of wall time for its 15 points.
 
 ## Start-up
 
@@ -34,18 +34,18 @@ The loop bench took 185 s of wall time for its 15 points.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | -40 | 0.5994 | 2.445 | 2.327e-05 | 1.34e-05 | 0.0001479 | 23.27 | 147.9 | 124.7 | met |
 | tt | 27 | 0.5999 | 2.476 | 2.26e-05 | 1.322e-05 | 0.0001203 | 22.6 | 120.3 | 97.71 | met |
-| tt | 125 | 0.599 | 2.537 | 2.297e-05 | 1.105e-05 | 9.431e-05 | 22.96 | 94.31 | 71.34 | met |
+| tt | 125 | 0.599 | 2.537 | 2.298e-05 | 1.105e-05 | 9.431e-05 | 22.98 | 94.31 | 71.33 | met |
 | ff | -40 | 0.5979 | 2.49 | 2.029e-05 | 1.263e-05 | 0.0001188 | 20.29 | 118.8 | 98.51 | met |
 | ff | 27 | 0.598 | 2.518 | 1.977e-05 | 1.245e-05 | 9.732e-05 | 19.77 | 97.32 | 77.55 | met |
 | ff | 125 | 0.5964 | 2.575 | 1.997e-05 | 1.088e-05 | 7.652e-05 | 19.97 | 76.52 | 56.55 | met |
 | ss | -40 | 0.6018 | 2.399 | 2.68e-05 | 1.428e-05 | 0.0001809 | 26.8 | 180.8 | 154.1 | met |
 | ss | 27 | 0.603 | 2.433 | 2.596e-05 | 1.412e-05 | 0.0001462 | 25.96 | 146.2 | 120.2 | met |
-| ss | 125 | 0.6032 | 2.498 | 2.638e-05 | 1.121e-05 | 0.0001142 | 26.39 | 114.2 | 87.84 | met |
+| ss | 125 | 0.6032 | 2.498 | 2.639e-05 | 1.121e-05 | 0.0001142 | 26.39 | 114.2 | 87.84 | met |
 | fs | -40 | 0.5994 | 2.418 | 2.357e-05 | 1.339e-05 | 0.0001445 | 23.57 | 144.5 | 121 | met |
 | fs | 27 | 0.5999 | 2.449 | 2.284e-05 | 1.319e-05 | 0.0001175 | 22.84 | 117.5 | 94.67 | met |
 | fs | 125 | 0.599 | 2.511 | 2.293e-05 | 1.079e-05 | 9.225e-05 | 22.93 | 92.25 | 69.32 | met |
-| sf | -40 | 0.5994 | 2.472 | 2.303e-05 | 1.342e-05 | 0.0001512 | 23.02 | 151.2 | 128.2 | met |
+| sf | -40 | 0.5994 | 2.472 | 2.302e-05 | 1.342e-05 | 0.0001512 | 23.02 | 151.2 | 128.2 | met |
 | sf | 27 | 0.5999 | 2.503 | 2.24e-05 | 1.323e-05 | 0.000123 | 22.4 | 123 | 100.6 | met |
 | sf | 125 | 0.599 | 2.564 | 2.279e-05 | 1.097e-05 | 9.635e-05 | 22.79 | 96.35 | 73.56 | met |
 
-The startup bench took 159 s of wall time for its 15 points.
+The startup bench took 137 s of wall time for its 15 points.

@@ -3,27 +3,27 @@
 
 This table holds the saturation margin of every device in the whole monitor at the fifteen process and temperature points, with VDDIO at 3.3 V and the trim at code 16. The margins bench takes each margin from a transient in two states: idle, with the rail held at 1.2 V, and balanced, with the rail held at its falling trip so that the comparator sits at its threshold. A MOS margin is Vds - Vdsat, signed so that a positive figure means saturation. An npn13G2 margin is Vce - Vce,sat, with Vce,sat taken as ln(1000) thermal voltages. Every device outside the exempt list below must keep at least 50 mV.
 
-You can regenerate the table with `make margins`, which runs the fifteen points two at a time.
+You can regenerate the table with `make margins`, which runs the fifteen points two at a time. This table was written at commit 9b3fae1.
 
 ## Results
 
 | Process | Temp (C) | Worst (mV) | Device | State | Idle worst (mV) | Balanced worst (mV) | Devices below | Rail at balance (mV) | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 148.5 | xtop.xea.x10 | idle | 148.5 | 148.5 | 0 | 1079.30 | met |
-| tt | 27 | 208.1 | xtop.xea.x10 | balanced | 208.1 | 208.1 | 0 | 1080.18 | met |
-| tt | 125 | 116.1 | xtop.xbias.xq3a | balanced | 116.1 | 116.1 | 0 | 1078.53 | met |
-| ff | -40 | 157.1 | xtop.xea.x10 | balanced | 157.1 | 157.1 | 0 | 1076.65 | met |
-| ff | 27 | 219.5 | xtop.xea.x10 | balanced | 219.5 | 219.5 | 0 | 1077.18 | met |
-| ff | 125 | 114.9 |  |  | 114.9 | 114.9 | 0 | 1073.76 | met |
-| ss | -40 | 142.1 | xtop.xea.x0 | balanced | 142.1 | 142.1 | 0 | 1083.68 | met |
-| ss | 27 | 199.2 | xtop.xea.x10 | idle | 199.2 | 199.2 | 0 | 1085.83 | met |
-| ss | 125 | 94.7 | xtop.xbias.xq3a | balanced | 94.7 | 94.7 | 0 | 1086.23 | met |
-| fs | -40 | 149.3 | xtop.xea.x10 | idle | 149.3 | 149.3 | 0 | 1079.22 | met |
-| fs | 27 | 209.2 | xtop.xea.x10 | balanced | 209.2 | 209.2 | 0 | 1080.09 | met |
-| fs | 125 | 135.3 | xtop.xbias.xq3a | balanced | 135.3 | 135.3 | 0 | 1078.44 | met |
-| sf | -40 | 148.2 | xtop.xea.x10 | idle | 148.2 | 148.2 | 0 | 1079.38 | met |
-| sf | 27 | 207.4 | xtop.xea.x10 | idle | 207.4 | 207.4 | 0 | 1080.26 | met |
-| sf | 125 | 97.9 | xtop.xbias.xq3a | balanced | 97.9 | 97.9 | 0 | 1078.64 | met |
+| tt | -40 | 148.5 | xtop.xea.x10 | idle | 148.5 | 148.5 | 0 | 1079.39 | met |
+| tt | 27 | 208.1 | xtop.xea.x10 | balanced | 208.1 | 208.1 | 0 | 1080.31 | met |
+| tt | 125 | 116.1 | xtop.xbias.xq3a | balanced | 116.1 | 116.1 | 0 | 1078.69 | met |
+| ff | -40 | 157.1 | xtop.xea.x10 | idle | 157.1 | 157.1 | 0 | 1076.83 | met |
+| ff | 27 | 219.5 | xtop.xea.x10 | idle | 219.5 | 219.5 | 0 | 1076.89 | met |
+| ff | 125 | 114.9 |  |  | 114.9 | 114.9 | 0 | 1073.98 | met |
+| ss | -40 | 142.1 | xtop.xea.x0 | balanced | 142.1 | 142.1 | 0 | 1083.59 | met |
+| ss | 27 | 199.2 | xtop.xea.x10 | idle | 199.2 | 199.2 | 0 | 1085.89 | met |
+| ss | 125 | 94.7 | xtop.xbias.xq3a | balanced | 94.7 | 94.7 | 0 | 1086.33 | met |
+| fs | -40 | 149.3 | xtop.xea.x10 | idle | 149.3 | 149.3 | 0 | 1079.35 | met |
+| fs | 27 | 209.2 | xtop.xea.x10 | balanced | 209.2 | 209.2 | 0 | 1080.26 | met |
+| fs | 125 | 135.3 | xtop.xbias.xq3a | balanced | 135.3 | 135.3 | 0 | 1078.64 | met |
+| sf | -40 | 148.2 | xtop.xea.x10 | idle | 148.2 | 148.2 | 0 | 1079.43 | met |
+| sf | 27 | 207.4 | xtop.xea.x10 | idle | 207.4 | 207.4 | 0 | 1080.36 | met |
+| sf | 125 | 97.9 | xtop.xbias.xq3a | balanced | 97.9 | 97.9 | 0 | 1078.76 | met |
 
 15 of 15 points ran; 0 of them missed the 50 mV bar.
 
@@ -59,16 +59,14 @@ These devices are meant to sit outside saturation. Each pattern must match a dev
 | xbias.xmtd | idle, balanced | settle timer discharge switch | 3057.5 |
 | xbias.xit[pn] | idle, balanced | settle timer threshold inverter | -1928.1 |
 | xbias.xr[pn][12] | idle, balanced | ready gate, logic | -1776.6 |
-| xcmp.xmp2 | idle | first stage output out1, driven to a rail while the rail is good | -134.0 |
-| xcmp.xmn2 | idle | first stage output out1, driven to a rail while the rail is good | 1171.8 |
-| xcmp.xmpsec | idle, balanced | second stage output out2, still at a rail a millivolt above the trip | 2372.9 |
+| xcmp.xmp2 | idle | first stage output out1, driven to a rail while the rail is good | -133.9 |
+| xcmp.xmn2 | idle | first stage output out1, driven to a rail while the rail is good | 1171.7 |
+| xcmp.xmpsec | idle, balanced | second stage output out2, still at a rail a millivolt above the trip | 2724.9 |
 | xcmp.xmn6 | idle, balanced | second stage output out2, still at a rail a millivolt above the trip | -862.9 |
 | xcmp.xmnhs | idle, balanced | hysteresis copy, rests at vss while the switch is open | -227.5 |
 | xcmp.xm[pn]sw[1-9] | idle, balanced | switch gate NAND, logic, with a starved foot that carries no current once settled | -1878.0 |
-| xcmp.xmson | idle, balanced | hysteresis switch | 948.3 |
-| xcmp.xm[pn]s[12] | idle, balanced | Schmitt trigger, logic | -1680.3 |
-| xcmp.xm[pn]fb | idle, balanced | Schmitt trigger feedback, logic | 542.3 |
-| xcmp.xm[pn]i[234] | idle, balanced | buffer inverter, logic | -1776.6 |
+| xcmp.xmson | idle, balanced | hysteresis switch | 994.9 |
+| xcmp.xm[pn]i[1234] | idle, balanced | buffer inverter, logic | -1776.6 |
 | xcmp.xm[pn]n[1-9] | idle, balanced | ready gate, logic, with a starved foot that carries no current once settled | -1679.1 |
 | xcmp.xmnal | idle, balanced | reference-alive detector sink, holds refdead at vss while vref is up | -171.6 |
 | xcmp.xm[pn]ro | idle, balanced | reference-alive inverter, logic | -1696.7 |
@@ -77,12 +75,12 @@ These devices are meant to sit outside saturation. Each pattern must match a dev
 | xea.xsusink | idle, balanced | start-up sink, no current while its switch is off |  |
 | xlevels.xm[pn][abc][12] | idle, balanced | level shifter inverter, logic | -1675.9 |
 | xlevels.xm[pn]c | idle, balanced | por_n clamp inverter, logic | -1664.5 |
-| xlevels.xmclamp | idle, balanced | por_n clamp, off while the rail is good | 932.6 |
+| xlevels.xmclamp | idle, balanced | por_n clamp, off while the rail is good | 932.9 |
 | xlevels.xmsrc | idle, balanced | force_en shifter source, pulled to VDDIO with no load while force_en is low | -258.1 |
 | xlevels.xmen | idle, balanced | force_en shifter input switch, off in normal mode | 3158.5 |
 | xlevels.xm[pn]f | idle, balanced | force_hv inverter, logic | -1664.5 |
 | xdivider.xm[pn]i[0-4] | idle, balanced | trim bit inverter, logic | -1750.5 |
-| xdivider.xms[0-4]_* | idle, balanced | tap multiplexer switch | -1374.2 |
-| xdivider.xmforce | idle, balanced | FORCE pass switch, off in normal mode | 426.3 |
+| xdivider.xms[0-4]_* | idle, balanced | tap multiplexer switch | -1374.1 |
+| xdivider.xmforce | idle, balanced | FORCE pass switch, off in normal mode | 427.9 |
 | xdivider.xmf[in] | idle, balanced | force_hv inverter, logic | -1750.5 |
 | xdivider.xmnormal | idle, balanced | normal-mode pass switch from the tap to vsense, closed with no current | -1346.8 |
