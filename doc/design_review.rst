@@ -26,8 +26,10 @@ First review
      - 8 and 64 unit instances, the residual carried by the model's yield; 16
        and 128 if that yield falls under 99.7 %.
      - Model yield and trimmed error (not built yet, pending); make
-       trim-mismatch, 30 samples trimmed at 27 C and held at -40 and 125 C at
-       fast_hot and slow_cold (started, not finished, pending).
+       trim-mismatch, 30 samples trimmed at 27 C and held at -40 and 125 C
+       over 3.0 to 3.6 V at fast_hot and slow_cold, in doc/trim_mismatch.md
+       (commit 511c11c): worst trimmed error -7.75 and -9.48 mV, 3 sigma 9.0
+       and 13.5 mV, every sample within ±18 mV.
    * - R2
      - A bandgap set to 1.2 V drifts +0.37 mV/K, +33 mV at 125 C after trim.
      - serious

@@ -52,6 +52,14 @@ def main(simulate=True):
              "|---|---|---|---|---|---|"]
     status = 0
     config = configuration()
+    stamp = FOLDER / "commit"
+    if simulate:
+        # the commit the runs start from, kept for a later --summary
+        stamp.write_text(subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                        text=True).stdout.strip() + "\n")
+    if not stamp.is_file():
+        print(f"trim_mismatch: {stamp.relative_to(ROOT)} is missing, so the commit of the runs is unknown")
+        return 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         results = list(pool.map(lambda corner: run(corner, config, simulate), CORNERS))
     for corner, (errors, failed) in zip(CORNERS, results):
@@ -66,8 +74,7 @@ def main(simulate=True):
         if failed:
             lines.append(f"\nRuns without a figure at {corner}: {', '.join(failed)}.\n")
             status = 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout
-    lines += ["", f"Made from commit {commit.strip()}."]
+    lines += ["", f"Made from commit {stamp.read_text().strip()}."]
     DOC.write_text("\n".join(lines) + "\n")
     print(f"trim_mismatch: wrote {DOC.relative_to(ROOT)}")
     return status

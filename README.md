@@ -63,7 +63,7 @@ The drawn core passes DRC (kit deck, zero errors) and LVS (ikat_bgcore 146 devic
 
 The signoff run of signoff/ikat.toml took 2,793 s, and .ci/run stopped after it, about 48 minutes from its start, over the 30-minute aim. Most of that time went into repeats of runs that stall at a comparator decision on the bias block's npn13G2 units, as the notes on the tools below describe. That run ended in SIGNOFF FAIL for one reason only: signoff/pending still held a row for the stretch row model_trim_stretch, which gates nothing, and signoff asks for such a row to be removed. Every other failure was an open row of signoff/pending. The row was removed after the run, and the full CI was not run again. signoff/ikat_core.toml, which .ci/run did not reach, was then run on the same clone and gave SIGNOFF PASS in 10 s. The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run.
 
-Runs outside CI are recorded under doc/: doc/loop_points.md and doc/saturation_margins.md (fifteen points, every point met), and doc/review_runs.md (the review's corner runs and the crossings).
+Runs outside CI are recorded under doc/, each naming its commit: doc/loop_points.md and doc/saturation_margins.md (fifteen points, every point met), doc/review_runs.md (the review's corner runs and the crossings), and doc/trim_mismatch.md, 30 mismatch samples trimmed at 27 C and held at -40 and 125 C over 3.0 to 3.6 V: worst trimmed error -7.75 mV at fast_hot and -9.48 mV at slow_cold, 3 sigma 9.0 and 13.5 mV, every sample inside ±18 mV.
 
 
 ## Ports
@@ -95,7 +95,7 @@ You need ngspice 45, python3 (3.11), KLayout with its Python module (`$PYTHON_EX
 | `make margins` | Saturation margins at the same fifteen points, into doc/saturation_margins.md |
 | `make review` | The review's corner runs and each block's shortest testbench at the crossings, into doc/review_runs.md |
 | `make deadref` | Powers up a copy whose reference start-up aids are disabled, and checks that reset stays asserted |
-| `make trim-mismatch` | Trims 30 mismatch samples at fast_hot and slow_cold and holds the code at -40 and 125 C, into doc/trim_mismatch.md (several CPU-hours) |
+| `make trim-mismatch` | Trims 30 mismatch samples at fast_hot and slow_cold and holds the code at -40 and 125 C, into doc/trim_mismatch.md (about 50 minutes with six jobs) |
 
 `.ci/run` installs what it needs and calls `make check`. These files are generated, each by the script named in its first lines, and committed beside it: spice/ikat_divider.spice (scripts/gen_divider.py), spice/ikat_bgcore.spice (scripts/gen_bgcore.py), the series strings marked as generated in spice/ikat_bias.spice and spice/ikat_comparator.spice (scripts/gen_strings.py), and the documents that the make targets above write. The other netlists in spice/ are hand-written. No GDS, waveform or extracted netlist is committed: CI draws the GDS from layout/ikat_core.py on every run.
 
