@@ -195,7 +195,7 @@ under doc/.
      - make deadref: a copy with both start-up aids disabled rests dead at
        tt and slow_cold, where por_n stays at 0 V for 600 us with ready
        high. At fast_hot the patched copy starts by itself. Last run on
-       commit e0da6a4, after the comparator's last change.
+       commit 95f765b, on the comparator with a plain inverter.
    * - T5
      - CI took 37.5 minutes on a clean clone.
      - serious
