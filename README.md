@@ -24,17 +24,17 @@ ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force
 
 ## Results
 
-The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, then `signoff run`) on a clean clone of commit fe39fc7 with an empty HOME, on 2026-12-25. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from `signoff run signoff/ikat_core.toml` on that clone right after it, since .ci/run stopped before that configuration. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only. The other four blocks are simulated from their schematics with estimated wire loads. "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 551713e with an empty HOME, on 2026-12-25; it finished in 1,112 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 61 command-bench runs took its figures on the first attempt.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | monitor_typical, falling trip at code 16 | 1005 to 1155 mV | 1080.0 mV | tt, 27 C | met |
 | monitor_corners, falling trip at code 16 | 985 to 1175 mV | 1073.7 to 1085.9 mV | corners | met |
-| trip_after_trim, error from 1.080 V over 3.0 to 3.6 V | ±18 mV | -3.13 to +3.17 mV | corners | met |
-| supply_shift over 3.0 to 3.6 V | at most 6 mV | 0.003 to 0.014 mV | corners | met |
+| trip_after_trim, error from 1.080 V over 3.0 to 3.6 V | ±18 mV | -3.14 to +3.17 mV | corners | met |
+| supply_shift over 3.0 to 3.6 V | at most 6 mV | 0.0002 to 0.009 mV | corners | met |
 | untrimmed_spread, one sigma, 30 mismatch samples | at most 25 mV | 11.2 mV (30 samples, 1052.9 to 1105.0 mV) | tt | met (also the 16.67 mV stretch) |
-| hysteresis at the rail | 15 to 35 mV | 25.0 to 26.1 mV | corners | met |
-| reset_delay, rail 50 mV under the trip | at most 2 us | 0.47 to 1.03 us | corners | met |
+| hysteresis at the rail | 15 to 35 mV | 25.1 to 26.2 mV | corners | met |
+| reset_delay, rail 50 mV under the trip | at most 2 us | 0.56 to 1.29 us | corners | met |
 | phase_margin, bandgap loop, Tian double injection | at least 55 deg | 82.6 to 84.7 deg | corners | met |
 | phase_margin_mismatch, 30 samples | every sample at least 55 deg | 83.5 to 84.8 deg | tt | met |
 | replica_phase_margin, comparator replica loop | at least 55 deg | 68.5 to 71.8 deg | corners | met |
@@ -44,27 +44,26 @@ The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make che
 | saturation_margin, least Vds - Vdsat or Vce - Vce,sat | at least 50 mV | 113.3 to 208.1 mV | corners | met |
 | vddio_sequencing, por_n high with VCORE at 1.00 V | 0 us | 0 us | corners | met |
 | vcore_sequencing, por_n high below 1.062 V, FORCE at 0.7 V | 0 us | 0 us | corners | met |
-| collapse_delay, rail collapsing to 0.6 V at 1 V/us | at most 2 us | 0.42 to 0.74 us | corners | met |
-| testmode_trip, CMP_OUT trip minus normal trip, FORCE as a tester's pin | ±1 mV | -0.73 to -0.09 mV | corners | met |
-| testmode_step, step per code in test mode | 5.5 to 7.5 mV | 6.66 to 6.79 mV | corners | met |
-| force_sense, FORCE driven from 100 Ohm at the flip minus vsense at the normal trip | ±0.5 mV | -0.063 to -0.048 mV | corners | met |
+| collapse_delay, rail collapsing to 0.6 V at 1 V/us | at most 2 us | 0.52 to 1.01 us | corners | met |
+| testmode_trip, CMP_OUT trip minus normal trip, FORCE as a tester's pin | ±1 mV | -0.81 to -0.36 mV | corners | met |
+| testmode_step, step per code in test mode | 5.5 to 7.5 mV | 6.71 to 6.90 mV | corners | met |
+| force_sense, FORCE driven from 100 Ohm at the flip minus vsense at the normal trip | ±0.5 mV | -0.076 to -0.059 mV | corners | met |
 | single_edges, por_n edges in the slow-ramp run | exactly 2 | 2 | corners | met |
 | vddio_step_good, vddio_step_reset, 3.0 to 3.6 V steps in 1 us | 0 us | 0 us | corners | met |
 | vddio_ripple, 150 mV at 100 kHz, 1 MHz and 10 MHz | 0 us | 0 us | corners | met |
 | rail_order, VDDIO ramped with the rail between its trips | 0 us | 0 us | corners | met |
 | core_vbg, drawn core (signoff/ikat_core.toml) | 1.025 to 1.060 V | 1.0358 to 1.0452 V | corners | met |
-| ea_offset, drawn amplifier (signoff/ikat_core.toml) | ±2 mV | 0.0001 mV or less | corners | met |
+| ea_offset, drawn amplifier (signoff/ikat_core.toml) | ±2 mV | 0.00013 mV or less | corners | met |
 | model_agreement, model_trim_stretch | ±4 mV, ±10 mV | none | | model not built, open |
 | logic_bench, logic_reset_known, flow rows | 0 | none | | ikat_ctrl not built, open |
 
-Printed figures without a row, from the same run: vsense and vref move 7.5 to 8.6 mV and 3.8 to 5.0 mV peak to peak under 150 mV of 1 MHz ripple on VDDIO; the comparator kicks vref by -3.0 to -4.3 mV when it decides and +4.0 to +5.5 mV when it releases; with the rail 20 mV under its falling trip, por_n peaks at 16 uV or less while VDDIO ramps.
+Printed figures without a row, from the same run: vsense and vref move 7.5 to 8.6 mV and 3.8 to 4.9 mV peak to peak under 150 mV of 1 MHz ripple on VDDIO; the comparator kicks vref by -2.9 to -4.0 mV when it decides and +4.1 to +5.5 mV when it releases; with the rail 20 mV under its falling trip, por_n peaks at 16 uV or less while VDDIO ramps.
 
 The drawn core passes DRC (kit deck, zero errors) and LVS (ikat_bgcore 146 devices, ikat_ea 25) in signoff, and its planted layout fault is refused by LVS. signoff's area figures are 24,696 um² for ikat_bgcore and 18,696 um² for ikat_ea. layout/rules.py finds no LU.b or wide-metal spacing violation; the farthest N+ point from a substrate tie is 5.0 um. The drawn core is shown in doc/core_layout.png.
 
-The signoff run of signoff/ikat.toml took 2,793 s, and .ci/run stopped after it, about 48 minutes from its start, over the 30-minute aim. Most of that time went into repeats of runs that stall at a comparator decision on the bias block's npn13G2 units, as the notes on the tools below describe. That run ended in SIGNOFF FAIL for one reason only: signoff/pending still held a row for the stretch row model_trim_stretch, which gates nothing, and signoff asks for such a row to be removed. Every other failure was an open row of signoff/pending. The row was removed after the run, and the full CI was not run again. signoff/ikat_core.toml, which .ci/run did not reach, was then run on the same clone and gave SIGNOFF PASS in 10 s. The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run.
+The verdicts of that run were SIGNOFF OPEN for signoff/ikat.toml, where every failure is an open row of signoff/pending (the model, ikat_ctrl and its flow, not built yet), and SIGNOFF PASS for signoff/ikat_core.toml. The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run. The previous full run, on commit fe39fc7, took about 48 minutes, most of it in repeats of runs that stalled at the comparator's Schmitt trigger, which is now a plain inverter.
 
 Runs outside CI are recorded under doc/, each naming its commit: doc/loop_points.md and doc/saturation_margins.md (fifteen points, every point met), doc/review_runs.md (the review's corner runs and the crossings), and doc/trim_mismatch.md, 30 mismatch samples trimmed at 27 C and held at -40 and 125 C over 3.0 to 3.6 V: worst trimmed error -7.75 mV at fast_hot and -9.48 mV at slow_cold, 3 sigma 9.0 and 13.5 mV, every sample inside ±18 mV.
-
 
 ## Ports
 

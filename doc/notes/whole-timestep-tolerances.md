@@ -32,4 +32,4 @@ The misses of the first three differ. Two changes to the bench, tried only to fi
 
 A run that stalls is now repeated with, in turn, a 0.5 us largest step, Sparse, chgtol=1e-16, and combinations of them, then trtol=3 and method=trap, each about the cost of one run (ikat/monitor.py, ATTEMPTS). Every attempt keeps gmin=1e-11 and 1e12 Ohm from every node, because gmin=1e-10 adds enough junction leakage at the 300 kOhm tap to move the trip by 1.2 mV. The attempt used is printed as each bench's figure attempt; the eighth stall fails the run.
 
-These attempts alone were not enough: the trim search of the 30-sample trim run, which crosses the trip three times in one run, stalled on all eight attempts in three of its first five samples. The regenerative edge itself was then taken out of the circuit: the comparator's Schmitt trigger is now a plain inverter (note "The Schmitt trigger after the second stage stalled the simulator"). With that change, single runs at one corner, each on its first attempt, took 170 s for the disturb bench at slow_cold (31 minutes in the CI run of fe39fc7), 166 s for the test-mode bench at slow_cold (21 minutes) and 152 s for the trim bench at fast_hot -40 C (15 minutes). The attempts stay, for any stall that is left.
+These attempts alone were not enough: the trim search of the 30-sample trim run, which crosses the trip three times in one run, stalled on all eight attempts in three of its first five samples. The regenerative edge itself was then taken out of the circuit: the comparator's Schmitt trigger is now a plain inverter (note "The Schmitt trigger after the second stage stalled the simulator"). With that change, single runs at one corner, each on its first attempt, took 170 s for the disturb bench at slow_cold (31 minutes in the CI run of fe39fc7), 166 s for the test-mode bench at slow_cold (21 minutes) and 152 s for the trim bench at fast_hot -40 C (15 minutes). The attempts stay, for any stall that is left. In the CI run of 551713e every one of the 61 command-bench runs took its figures on the first attempt, and .ci/run finished in 1,112 s.
