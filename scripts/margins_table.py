@@ -5,13 +5,15 @@ import csv
 import fnmatch
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
 sys.path.insert(0, str(ROOT))
 
 from ikat import margins  # noqa: E402
+from provenance import made_from  # noqa: E402
 
 PROCESSES = ("tt", "ff", "ss", "fs", "sf")
 TEMPERATURES = (-40, 27, 125)
@@ -84,15 +86,6 @@ def exempt_least(found):
 
 def cell(value, digits=1):
     return "" if value is None else f"{value:.{digits}f}"
-
-
-def made_from():
-    """The commit the table is written at, and whether spice/ or ikat/ differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "ikat"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return f"commit {commit}{' with uncommitted changes to spice/ or ikat/' if dirty else ''}"
 
 
 def document(found):

@@ -10,6 +10,10 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from provenance import made_from  # noqa: E402
+
 CONFIG = ROOT / "build" / "points" / "ikat_points.toml"
 SPECIFICATIONS = (ROOT / "signoff" / "ikat.limits.toml", ROOT / "signoff" / "ikat.toml")
 DOCUMENT = ROOT / "doc" / "loop_points.md"
@@ -101,15 +105,6 @@ def table(bench, results, bounds):
                 result = "failed: " + point.replace("|", "/")
             lines.append("| " + " | ".join([process, str(temp), *cells, result]) + " |")
     return lines
-
-
-def made_from():
-    """The commit the runs were made from, and whether spice/ or ikat/ differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "ikat"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return f"commit {commit}{' with uncommitted changes to spice/ or ikat/' if dirty else ''}"
 
 
 def document(results, seconds, bounds, config, made):
