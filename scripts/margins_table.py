@@ -9,7 +9,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-
 sys.path.insert(0, str(ROOT))
 
 from ikat import margins  # noqa: E402
