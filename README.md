@@ -24,7 +24,7 @@ ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force
 
 ## Results
 
-The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 551713e with an empty HOME, on 2026-12-25; it finished in 1,112 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 61 command-bench runs took its figures on the first attempt.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 551713e with an empty HOME, on 2026-12-25; it finished in 1,112 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 61 command-bench runs took its figures on the first attempt. A second run of `.ci/run` on a clean clone of commit bf71fdf, whose changes since 551713e touch only scripts that write reports and the documents, gave the same figures in 1,244 s.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
