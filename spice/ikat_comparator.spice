@@ -18,8 +18,8 @@ xmn2 out1 diode vss vss sg13_hv_nmos w=2u l=20u $ matched to xmn1
 
 * amplify to VDDIO levels
 xmn6 out2 out1 vss vss sg13_hv_nmos w=0.5u l=10u $ load density at 0.5 uA, no systematic offset
-* The first inverter kicks out2 through its gate when good flips, which once reached out1 and
-* turned a slow crossing back, so out2 carries 40 fF, for about 0.1 us more delay.
+* The first inverter kicks out2 through its gate when good flips, which turned a slow crossing
+* back at -40 C, so out2 carries 150 fF; the kick stays under 0.1 mV, for about 0.24 us more delay.
 xcout2 out2 vss cap_cmim w=10u l=10u $ 150 fF
 
 * force vref across Rh
