@@ -15,8 +15,9 @@ MID_CODE = 16
 POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
 RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 
-# Each attempt at a run: extra options and largest step. The npn13G2 units of the bias are named when
-# some runs stall at a comparator decision, and which settings pass a given run is hard to foresee. Nine
+# Each attempt at a run: options beside SHUNTS, and largest step. The npn13G2 units of the bias are
+# named when some runs stall at a comparator decision, and which settings pass a given run is hard to
+# foresee. Nine
 # runs that had stalled were repeated with one change each: a 0.5 us largest step passed 8 at one and a
 # half to two times the time, chgtol=1e-16 passed 8 at about twice the time, Sparse in place of KLU 5,
 # method=trap 3 and itl4=5 none; the misses of the first three differ (note "Whole-monitor runs stalled
@@ -24,14 +25,15 @@ RAIL_RISE = 20e-6      # s, core rail ramp at power-up
 # move with the attempt: gmin=1e-10 passed 6, but moved a trip by 1.2 mV through the leakage it adds at
 # the tap. Tight current tolerances on Sparse passed more, at up to 28 minutes a run at -40 C, so they
 # are left out.
-ATTEMPTS = ((".options gmin=1e-11 rshunt=1e12", 2e-6),
-            (".options gmin=1e-11 rshunt=1e12", 0.5e-6),
-            (".options gmin=1e-11 rshunt=1e12 sparse", 2e-6),
-            (".options gmin=1e-11 rshunt=1e12 chgtol=1e-16", 2e-6),
-            (".options gmin=1e-11 rshunt=1e12 sparse", 0.5e-6),
-            (".options gmin=1e-11 rshunt=1e12 chgtol=1e-16 sparse", 2e-6),
-            (".options gmin=1e-11 rshunt=1e12 trtol=3", 2e-6),
-            (".options gmin=1e-11 rshunt=1e12 method=trap sparse", 2e-6))
+SHUNTS = "gmin=1e-11 rshunt=1e12"
+ATTEMPTS = (("", 2e-6),
+            ("", 0.5e-6),
+            ("sparse", 2e-6),
+            ("chgtol=1e-16", 2e-6),
+            ("sparse", 0.5e-6),
+            ("chgtol=1e-16 sparse", 2e-6),
+            ("trtol=3", 2e-6),
+            ("method=trap sparse", 2e-6))
 
 
 def bits(code):
@@ -84,7 +86,8 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, forc
     else:
         supply = [supply[0], (supply[1][0] + 3e-6 * attempt, supply[1][1]), *supply[2:]]
         vddio = f"pwl({pwl(supply)})"
-    options, longest = ATTEMPTS[attempt]
+    extra, longest = ATTEMPTS[attempt]
+    options = " ".join([".options", SHUNTS, *([extra] if extra else [])])
     lines = [
         "* supplies through their source impedance, both ramped from zero after an operating point at zero",
         f"vdd vddio_src 0 {vddio}",
@@ -111,7 +114,7 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, forc
         "xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u",
         "xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
         " ".join([".save v(vcore) v(por_n) v(cmp_raw)", *(f"v({node})" for node in saves)]),
-        *([options] if options else []),
+        options,
         f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
     return "\n".join(lines)

@@ -10,6 +10,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from provenance import made_from  # noqa: E402
+
 FOLDER = ROOT / "build" / "trim_mismatch"
 DOC = ROOT / "doc" / "trim_mismatch.md"
 CORNERS = ("fast_hot", "slow_cold")
@@ -55,8 +59,7 @@ def main(simulate=True):
     stamp = FOLDER / "commit"
     if simulate:
         # the commit the runs start from, kept for a later --summary
-        stamp.write_text(subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                        text=True).stdout.strip() + "\n")
+        stamp.write_text(made_from() + "\n")
     if not stamp.is_file():
         print(f"trim_mismatch: {stamp.relative_to(ROOT)} is missing, so the commit of the runs is unknown")
         return 1
@@ -74,7 +77,7 @@ def main(simulate=True):
         if failed:
             lines.append(f"\nRuns without a figure at {corner}: {', '.join(failed)}.\n")
             status = 1
-    lines += ["", f"Made from commit {stamp.read_text().strip()}."]
+    lines += ["", f"Made from {stamp.read_text().strip()}."]
     DOC.write_text("\n".join(lines) + "\n")
     print(f"trim_mismatch: wrote {DOC.relative_to(ROOT)}")
     return status
