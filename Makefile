@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture extracted test check whole deadref review trim-mismatch points margins clean
+.PHONY: all venv netlists layout rules picture extracted test check whole logic flow ctrl-picture deadref review trim-mismatch points margins clean
 
 all: netlists
 
@@ -54,6 +54,16 @@ check: test layout rules extracted
 whole: venv netlists extracted
 	signoff sim signoff/ikat.toml whole --corner tt --at temp=27 --samples 0
 	signoff sim signoff/ikat.toml current --corner tt --samples 0
+
+# ikat_ctrl: its Icarus testbench, and the stock OpenROAD flow into build/flow
+logic: venv
+	$(PYTHON) -m ikat.logic
+
+flow: venv
+	$(PYTHON) -m ikat.flow
+
+ctrl-picture: flow
+	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/ihp-sg13g2/ikat_ctrl/base/6_final.gds doc/ctrl_layout.png
 
 # Runs outside CI: a dead reference held in reset, and the review's corner runs
 deadref: venv netlists extracted

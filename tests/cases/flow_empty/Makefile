@@ -1,0 +1,3 @@
+# Flow that finishes every step and leaves no report
+%:
+	@echo "step $@"

@@ -1,0 +1,4 @@
+# Flow that stops at its first step
+%:
+	@echo "stopping at $@"
+	@exit 2
