@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture extracted test check whole logic flow ctrl-picture deadref review trim-mismatch points margins clean
+.PHONY: all venv netlists layout rules picture extracted test check whole logic flow ctrl-picture datasheet model deadref review trim-mismatch points margins clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ whole: venv netlists extracted
 	signoff sim signoff/ikat.toml whole --corner tt --at temp=27 --samples 0
 	signoff sim signoff/ikat.toml current --corner tt --samples 0
 
+# Trip model and its agreement with the whole monitor at typical
+model: venv netlists extracted
+	signoff sim signoff/ikat.toml model --corner tt --samples 0
+
 # ikat_ctrl: its Icarus testbench, and the stock OpenROAD flow into build/flow
 logic: venv
 	$(PYTHON) -m ikat.logic
@@ -64,6 +68,13 @@ flow: venv
 
 ctrl-picture: flow
 	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/ihp-sg13g2/ikat_ctrl/base/6_final.gds doc/ctrl_layout.png
+
+# Datasheet plots and electrical table from the last `make check`; SOURCE names that run
+datasheet: venv
+	@test -n "$(SOURCE)" || { echo "make datasheet: give SOURCE, the run that made build/signoff"; exit 1; }
+	$(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	$(PYTHON) scripts/plots.py build/signoff/ikat --source "$(SOURCE)"
+	$(PYTHON) scripts/datasheet_table.py --source "$(SOURCE)"
 
 # Runs outside CI: a dead reference held in reset, and the review's corner runs
 deadref: venv netlists extracted

@@ -1,0 +1,199 @@
+"""Trip model tests"""
+
+import pathlib
+import types
+
+import numpy as np
+import pytest
+
+from ikat import model, model_runs, raw
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# Trip equation with known answers
+
+def test_trip_of_a_known_ratio_and_offset():
+    assert model.falling_trip(0.600, 0.5, 0.0, 27.0) == pytest.approx(1.200, abs=1e-9)
+
+    # 2 mV of comparator offset at a ratio of one half is 4 mV at the rail
+    assert model.falling_trip(0.600, 0.5, 0.0, 27.0, comparator=0.002) == pytest.approx(1.204, abs=1e-9)
+    assert model.falling_trip(0.600, 0.5, 0.001, 27.0, comparator=-0.002) == pytest.approx(1.198, abs=1e-9)
+
+    # a tap ratio 0.1 % high lowers the trip by 0.1 %
+    assert model.falling_trip(0.600, 0.5, 0.0, 27.0, divider=0.001) == pytest.approx(1.1988, abs=1e-9)
+
+
+def test_bandgap_part_scales_with_absolute_temperature():
+    hot = model.falling_trip(0.600, 0.5, 0.0, 125.0, ptat=0.001)
+    cold = model.falling_trip(0.600, 0.5, 0.0, -40.0, ptat=0.001)
+    assert hot - 1.2 == pytest.approx(0.002 * 398.15 / 300.15, rel=1e-9)
+    assert cold - 1.2 == pytest.approx(0.002 * 233.15 / 300.15, rel=1e-9)
+    assert model.falling_trip(0.600, 0.5, 0.0, 125.0, constant=0.001) - 1.2 == pytest.approx(0.002, rel=1e-9)
+
+
+def test_amplifier_offset_goes_through_its_gain():
+    # gain -5.5 from input offset to vref, 1 mV of offset, ratio 0.5: -11 mV at the rail
+    trip = model.falling_trip(0.600, 0.5, 0.0, 27.0, amplifier=0.001, gain=-5.5)
+    assert trip - 1.2 == pytest.approx(-0.011, rel=1e-9)
+
+
+def test_rising_trip_adds_the_hysteresis_only():
+    assert model.rising_trip(1.080, 0.025) == pytest.approx(1.105)
+
+
+# Trim search
+
+def linear(start, step=0.0065):
+    return lambda code: start + step * code
+
+
+def test_search_on_a_uniform_curve():
+    assert model.search(linear(0.976)) == 16
+    assert model.search(linear(0.976 + 0.0065 * 5)) == 11
+    assert model.search(linear(0.900)) == 28
+    assert model.search(linear(0.700)) == 31
+    assert model.search(linear(1.100)) == 0
+
+
+def test_search_takes_a_neighbour_nearer_than_the_bisection_code():
+    trips = {code: 0.976 + 0.0065 * code for code in range(32)}
+    trips[16], trips[17] = 1.0750, 1.0815
+    # bisection alone settles on 16, the last code at or below the target; 17 lies nearer
+    assert model.search(trips.__getitem__) == 17
+    trips[17] = 1.0860
+    assert model.search(trips.__getitem__) == 16
+
+
+# Statistics
+
+def test_yield_of_a_known_normal_spread():
+    errors = np.random.default_rng(7).normal(0.0, 0.006, 400_000)
+    assert model.within(errors[:, None], 0.018) == pytest.approx(99.73, abs=0.05)
+    assert model.within(errors[:, None], 0.006) == pytest.approx(68.27, abs=0.3)
+
+
+def test_yield_needs_every_error_of_a_sample_inside():
+    errors = np.array([[0.001, -0.020], [0.003, 0.004], [-0.020, 0.001], [0.0, 0.0]])
+    assert model.within(errors, 0.018) == pytest.approx(50.0)
+    assert model.within(errors[::-1], 0.018) == pytest.approx(50.0)
+    with pytest.raises(model.ModelError):
+        model.within([[np.nan]], 0.018)
+
+
+def test_ptat_fit_recovers_its_parts():
+    temps = (-40.0, 27.0, 125.0)
+    scale = (np.array(temps) + 273.15) / 300.15
+    errors = np.array([0.002 + 0.004 * scale, -0.001 - 0.003 * scale])
+    constant, ptat, residual = model.ptat_fit(temps, errors)
+    assert constant == pytest.approx([0.002, -0.001], abs=1e-12)
+    assert ptat == pytest.approx([0.004, -0.003], abs=1e-12)
+    assert np.abs(residual).max() < 1e-12
+
+
+def test_sigma_needs_samples():
+    assert model.sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2.0))
+    with pytest.raises(model.ModelError):
+        model.sigma([1.0])
+
+
+# Model trimmed over temperature and supply
+
+def small_model(slope=0.0):
+    """vref flat at 27 C and moving by slope volts per kelvin elsewhere; ratios giving 6.5 mV steps about 1.080 V."""
+    temps, supplies = model_runs.TEMPS, model_runs.SUPPLIES
+    trips = 1.080 + 0.0065 * (np.arange(32) - 16)
+    ratios = {temp: 0.6 / trips for temp in temps}
+    vref = {(temp, vdd): 0.6 + slope * (temp - 27.0) for temp in temps for vdd in supplies}
+    thresholds = {(temp, vdd): 0.0 for temp in temps for vdd in supplies}
+    spreads = {"comparator": 0.0, "divider": 0.0, "amplifier": 0.0}
+    return model.Model(vref, ratios, thresholds, 0.025, -5.5, spreads, np.zeros((2, 2)))
+
+
+def test_trim_holds_the_nominal_trip():
+    code, errors = small_model().trimmed_errors()
+    assert code == 16
+    assert np.abs(errors).max() < 1e-9
+
+
+def test_trimmed_error_follows_vref_drift_in_both_directions():
+    _, errors = small_model(1e-5).trimmed_errors()
+    # 98 K above 27 C moves vref by 0.98 mV, 1.76 mV at the rail
+    assert errors.max() == pytest.approx(0.98e-3 / (0.6 / 1.080), rel=1e-6)
+    assert errors.min() == pytest.approx(-0.67e-3 / (0.6 / 1.080), rel=1e-6)
+    _, errors = small_model(-1e-5).trimmed_errors()
+    assert errors.min() == pytest.approx(-0.98e-3 / (0.6 / 1.080), rel=1e-6)
+
+
+def test_trim_removes_a_constant_offset_to_half_a_step():
+    sample = {"comparator": 0.010}
+    code, errors = small_model().trimmed_errors(sample)
+    assert code < 16
+    assert np.abs(errors).max() <= 0.0065 / 2 + 1e-9
+
+
+# Noise at the rail
+
+def test_noise_of_flat_spectra():
+    frequency = np.linspace(0.0, 1e6, 1001)
+    flat = np.ones_like(frequency)
+    rail = {"frequency": frequency, "onoise_spectrum": 10.0 * 1e-9 * flat, "inoise_spectrum": 1e-9 * flat}
+    inn = {"frequency": frequency, "onoise_spectrum": 10.0 * flat, "inoise_spectrum": flat}
+    reference = (frequency, (2e-9) ** 2 * flat)
+    total, from_reference, from_comparator, bandwidth = model.noise_at_rail(reference, rail, inn, 0.5)
+    assert bandwidth == pytest.approx(1e6)
+    assert from_comparator == pytest.approx(1e-9 * 1e3, rel=1e-9)
+    assert from_reference == pytest.approx(4e-9 * 1e3, rel=1e-9)
+    assert total == pytest.approx(3 * np.sqrt(17.0) * 1e-6, rel=1e-9)
+
+
+# Block outputs
+
+def setting_for(folder, header):
+    return types.SimpleNamespace(folder=folder, header=header, runs=0)
+
+
+def test_header_swaps_only_the_families_asked_for():
+    setting = setting_for(CASES, CASES / "model_header.spice")
+    text = model_runs.header(setting, ("hbt",), 103, 125.0)
+    assert "cornerHBT.lib hbt_wcs_mismatch" in text and "cornerMOShv.lib mos_ss\n" in text
+    assert "res_wcs\n" in text and "seed=103" in text and "seed=1 " not in text
+    assert ".temp 125" in text and ".temp -40" not in text
+    text = model_runs.header(setting, ("mos", "res"), 5, klu=False)
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "hbt_wcs\n" in text
+    assert " klu" not in text and "sparse" in text
+
+
+def test_header_without_sections_fails():
+    setting = setting_for(CASES, CASES / "model_header_bare.spice")
+    with pytest.raises(model_runs.BlockError):
+        model_runs.header(setting, ("hbt",))
+    with pytest.raises(model_runs.BlockError):
+        model_runs.header(setting_for(CASES, CASES / "model_header.spice"), ("dio",))
+
+
+def test_block_output_is_read():
+    plot = model_runs.plots(setting_for(CASES, None), "model_divider.raw", 1)[0]
+    assert model_runs.vector(plot, "vsense1")[0] == pytest.approx(0.6006)
+
+
+def test_truncated_or_missing_block_output_fails():
+    with pytest.raises(raw.RawError):
+        model_runs.plots(setting_for(CASES, None), "model_truncated.raw", 1)
+    with pytest.raises(model_runs.BlockError):
+        model_runs.plots(setting_for(CASES, None), "model_divider.raw", 2)
+    plot = model_runs.plots(setting_for(CASES, None), "model_divider.raw", 1)[0]
+    with pytest.raises(model_runs.BlockError):
+        model_runs.vector(plot, "vsense7")
+    with pytest.raises(FileNotFoundError):
+        model_runs.plots(setting_for(CASES, None), "model_absent.raw", 1)
+
+
+def test_decision_of_a_known_sweep():
+    sweep = np.linspace(0.010, -0.010, 201)
+    output = np.where(sweep > 0.0013, 3.3, 0.0)
+    assert model_runs.decision(sweep, output, 3.3, "fall") == pytest.approx(0.0013, abs=1e-4)
+    rising = np.where(sweep[::-1] > 0.0042, 3.3, 0.0)
+    assert model_runs.decision(sweep[::-1], rising, 3.3, "rise") == pytest.approx(0.0042, abs=1e-4)
+    with pytest.raises(model_runs.BlockError):
+        model_runs.decision(sweep, np.full_like(sweep, 3.3), 3.3, "fall")
