@@ -26,11 +26,13 @@ xlpp pn_b por_n vcore vcore sg13_lv_pmos w=1.12u l=0.13u
 xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u
 xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u
 
-.save v(xtop.vref) v(xtop.vbg) v(xtop.ib_cmp) v(xtop.ready) v(por_n)
+.save v(vddio) v(xtop.vref) v(xtop.vbg) v(xtop.ib_cmp) v(xtop.ready) v(por_n)
 .tran 0.1u 400u 0 0.5u uic
 
 .control
 run
+* keep the waveform for the datasheet's start-up plot
+write startup.raw v(vddio) v(xtop.vref) v(xtop.vbg) v(xtop.ready) v(por_n)
 meas tran vref_end avg v(xtop.vref) from=380u to=400u
 meas tran ib_end avg v(xtop.ib_cmp) from=380u to=400u
 let vref_error = abs(v(xtop.vref) - vref_end)
