@@ -67,22 +67,19 @@ Runs outside CI are recorded under doc/, each naming its commit: doc/loop_points
 
 ## Ports
 
-The analog top (spice/ikat_top.spice) has these pins. The reset logic that will drive RST_N, CMP_OUT and force_en from CLK and TEST_MODE is not built yet.
+The IP's pins, their levels and the trim and test-mode procedures are in the datasheet (doc/datasheet.md). The analog top (spice/ikat_top.spice) and the reset logic (rtl/ikat_ctrl.sv) meet on these nets:
 
-| Pin | Direction | Level | Function |
+| Net | From | To | Function |
 |---|---|---|---|
-| vddio | supply | 3.0 to 3.6 V | I/O rail, supplies every analog block |
-| vcore | supply, sensed | 1.2 V | monitored core rail, also supplies the VCORE-side shifters |
-| vss | ground | 0 V | ground and substrate |
-| trim4 to trim0 | input | VDDIO | static trim code, 16 for the untrimmed mid point |
-| force | analog | 0 to VDDIO | in test mode joined to the divider tap and sensed by the comparator through a separate switch; undriven it reads the tap, driven it sets the comparator input |
-| force_en | input | VCORE | test mode: the tap leaves vsense for FORCE |
-| por_n | output | VCORE | low while VCORE is below the trip or VDDIO is not ready |
-| cmp_raw | output | VCORE | raw comparator decision, for test mode |
+| por_n | ikat_top | ikat_ctrl | low while VCORE is below the trip or VDDIO is not ready, on VCORE levels |
+| cmp_raw | ikat_top | ikat_ctrl | raw comparator decision, on VCORE levels |
+| force_en | ikat_ctrl | ikat_top | test mode: the tap leaves vsense for FORCE |
+
+ikat_ctrl takes CLK and TEST_MODE from the pins and drives RST_N and CMP_OUT.
 
 ## Building and checking
 
-You need ngspice 45, python3 (3.11), KLayout with its Python module (`$PYTHON_EXE`, /opt/eda/bin/python3 here) and the IHP SG13G2 PDK in $PDK_ROOT. You also need `signoff`, the sign-off command installed on this machine, which judges every row of the specification, draws nothing and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
+You need ngspice 45 with its d_cosim code model and Icarus Verilog 13 (iverilog, vvp and ngspice's ivlng library), python3 (3.11), KLayout with its Python module (`$PYTHON_EXE`, /opt/eda/bin/python3 here), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow), and the IHP SG13G2 PDK in $PDK_ROOT. `make datasheet` also installs matplotlib into .venv. You also need `signoff`, the sign-off command installed on this machine, which judges every row of the specification, draws nothing and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -94,6 +91,10 @@ You need ngspice 45, python3 (3.11), KLayout with its Python module (`$PYTHON_EX
 | `make margins` | Saturation margins at the same fifteen points, into doc/saturation_margins.md |
 | `make review` | The review's corner runs and each block's shortest testbench at the crossings, into doc/review_runs.md |
 | `make deadref` | Powers up a copy whose reference start-up aids are disabled, and checks that reset stays asserted |
+| `make logic` | Runs ikat_ctrl's self-checking testbench in Icarus |
+| `make flow` | Takes ikat_ctrl through the stock OpenROAD flow for ihp-sg13g2 into build/flow and prints its violations and its slack at the slow and fast corners |
+| `make ctrl-picture` | Redraws doc/ctrl_layout.png from the flow's GDS |
+| `make datasheet SOURCE="..."` | Redraws the datasheet's plots (doc/plots/) and its electrical table from the last `make check` in build/signoff; SOURCE names that run |
 | `make trim-mismatch` | Trims 30 mismatch samples at fast_hot and slow_cold and holds the code at -40 and 125 C, into doc/trim_mismatch.md (about 50 minutes with six jobs) |
 
 `.ci/run` installs what it needs and calls `make check`. These files are generated, each by the script named in its first lines, and committed beside it: spice/ikat_divider.spice (scripts/gen_divider.py), spice/ikat_bgcore.spice (scripts/gen_bgcore.py), the series strings marked as generated in spice/ikat_bias.spice and spice/ikat_comparator.spice (scripts/gen_strings.py), and the documents that the make targets above write. The other netlists in spice/ are hand-written. No GDS, waveform or extracted netlist is committed: CI draws the GDS from layout/ikat_core.py on every run.
@@ -105,8 +106,10 @@ A single testbench can be run at one corner while designing, for example `signof
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file for the six analog blocks, and ikat_top |
-| benches/ | ngspice testbench decks |
-| ikat/ | the whole-monitor, trim, test-mode, disturbance, loop and saturation-margin measurements (Python) |
+| rtl/ | ikat_ctrl in SystemVerilog |
+| flow/ | the configuration, constraints and scripts of ikat_ctrl's OpenROAD flow |
+| benches/ | ngspice testbench decks, ikat_ctrl's Icarus testbench and its d_cosim wrapper |
+| ikat/ | the whole-monitor, trim, test-mode, disturbance, loop, saturation-margin, logic and flow measurements and the model (Python) |
 | layout/ | the klayout.db script of the drawn core, its own LU.b and wide-metal check, and its picture |
 | scripts/ | netlist generators and the scripts of the make targets |
 | signoff/ | the sign-off configurations, the locked limits, the planted faults and the list of open items |
