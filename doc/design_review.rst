@@ -25,8 +25,8 @@ First review
      - serious
      - 8 and 64 unit instances, the residual carried by the model's yield; 16
        and 128 if that yield falls under 99.7 %.
-     - Model yield and trimmed error (not built yet, pending); make
-       trim-mismatch, 30 samples trimmed at 27 C and held at -40 and 125 C
+     - The model bench's 1,000-sample yield and trimmed error at every corner
+       (model_trim_stretch, a stretch row, not met); make trim-mismatch, 30 samples trimmed at 27 C and held at -40 and 125 C
        over 3.0 to 3.6 V at fast_hot and slow_cold, in doc/trim_mismatch.md
        (commit 511c11c): worst trimmed error -7.75 and -9.48 mV, 3 sigma 9.0
        and 13.5 mV, every sample within ±18 mV.
@@ -59,7 +59,9 @@ First review
      - serious
      - Handled in ikat_ctrl by the rule of S1, which replaces the 128-clock
        blanking.
-     - Logic bench and one whole-circuit exit run (not built yet, pending).
+     - Logic bench case of a trip in test mode with FORCE under the
+       threshold; logic_testmode_exit, the whole monitor with ikat_ctrl in
+       d_cosim leaving test mode after FORCE is raised, at every corner.
    * - R6
      - An rhigh bias resistor gives 0.32 to 0.53 of the typical current at
        slow_cold, so the reset delay reaches 2.8 us.
@@ -79,8 +81,8 @@ First review
      - A 0.5 um rhigh divider has a 0.34 % ratio sigma (3.7 mV).
      - minor
      - Divider at 1 um width.
-     - untrimmed_spread; a divider-only mismatch run among the model's block
-       runs (not built yet, pending).
+     - untrimmed_spread; the model bench's divider-only mismatch run of 31
+       instances (divider_ratio_sigma_ppm).
    * - R9
      - FORCE switch leakage at 125 C moves the trip by 2 mV per um of width.
      - minor
@@ -99,8 +101,8 @@ First review
      - Amplifier noise gives 1.1 mV at 3 sigma before resistor noise.
      - minor
      - 5 to 10 pF of cmim on vref, 1.5 mV budgeted.
-     - .noise of the reference path in the model bench (not built yet,
-       pending).
+     - .noise of the reference path and the comparator's input in the model
+       bench, after a check that rppd and rhigh make 4kTR noise (noise_mv).
    * - R12
      - Equal tap resistors give steps of 6.0 to 7.2 mV and a bisection a step
        off.
@@ -129,7 +131,8 @@ Second review
      - ikat_ctrl gates por_n with TEST_MODE alone, with no blanking counter.
        The tester raises FORCE until CMP_OUT is high before it ends test mode.
      - Logic bench cases for power-up with CLK stopped and for a brown-out
-       right after test mode (ikat_ctrl not built yet, pending).
+       right after test mode; logic_clock_stopped and logic_testmode_exit on
+       the whole monitor with ikat_ctrl at every corner.
    * - S2
      - A rail collapsing at 1 V/us to 0.6 V leaves the VCORE inverters below
        threshold, so por_n stays high for tens of microseconds.
