@@ -56,6 +56,8 @@ def typical(points):
 def limit(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
+        if low == high:
+            return f"{low:g}"
         return f"{low:g} to {high:g}" if low != -high else f"±{high:g}"
     if low is not None:
         return f"≥ {low:g}"
@@ -69,8 +71,10 @@ def source(row):
     return "schematic" if bench in WITHOUT_CORE else WITH_CORE
 
 
-def number(value):
-    return "" if value is None else f"{value:.4g}"
+def number(value, unit=""):
+    if value is None:
+        return ""
+    return f"{value:.4f}" if unit == "V" else f"{value:.4g}"
 
 
 def table(configs, runs):
@@ -84,8 +88,9 @@ def table(configs, runs):
                 continue
             numbers = [value for _, value in points]
             stretch = " (stretch)" if row.get("stretch") else ""
-            lines.append(f"| {name}{stretch} | {row.get('about', '')} | {number(min(numbers))} | "
-                         f"{number(typical(points))} | {number(max(numbers))} | {limit(row)} | "
+            unit = row.get("unit", "")
+            lines.append(f"| {name}{stretch} | {row.get('about', '')} | {number(min(numbers), unit)} | "
+                         f"{number(typical(points), unit)} | {number(max(numbers), unit)} | {limit(row)} | "
                          f"{row.get('unit', '')} | {source(row)} |")
     return "\n".join(lines)
 

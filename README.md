@@ -24,7 +24,7 @@ ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force
 
 ## Results
 
-The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 551713e with an empty HOME, on 2026-12-25; it finished in 1,112 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 61 command-bench runs took its figures on the first attempt. A second run of `.ci/run` on a clean clone of commit bf71fdf, whose changes since 551713e touch only scripts that write reports and the documents, gave the same figures in 1,244 s.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 9d91629 with an empty HOME, on 2026-12-25; it finished in 1,212 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 67 command-bench runs that simulate the monitor took its figures on the first attempt. The rows that the earlier runs on commits 551713e and bf71fdf also measured gave the same figures there. The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -54,14 +54,25 @@ The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make che
 | rail_order, VDDIO ramped with the rail between its trips | 0 us | 0 us | corners | met |
 | core_vbg, drawn core (signoff/ikat_core.toml) | 1.025 to 1.060 V | 1.0358 to 1.0452 V | corners | met |
 | ea_offset, drawn amplifier (signoff/ikat_core.toml) | ±2 mV | 0.00013 mV or less | corners | met |
-| model_agreement, model_trim_stretch | ±4 mV, ±10 mV | none | | model not built, open |
-| logic_bench, logic_reset_known, flow rows | 0 | none | | ikat_ctrl not built, open |
+| model_agreement, model minus transistor falling trip at code 16 | ±4 mV | -0.14 to -0.02 mV | corners | met |
+| model_trim_stretch, model's trimmed error, worst of 1,000 samples | ±10 mV (stretch) | -15.8 to +11.5 mV | corners | missed, a stretch row |
+| divider_mid_trip, trip at code 16 from the divider's ratio | 1.075 to 1.085 V | 1.0800 to 1.0802 V | corners | met |
+| logic_bench, logic_reset_known, ikat_ctrl in Icarus | 0 failures, 0 unknown | 0, 0 (8 cases) | RTL | met |
+| flow_routed, stock OpenROAD flow | 0 violations | 0 | routed | met |
+| flow_setup_slow, flow_hold_slow (1.08 V, 125 C, 5 % derate) | at least 0 ns | 11.49 ns, 0.374 ns | routed | met |
+| flow_setup_fast, flow_hold_fast (1.32 V, -40 C, 5 % derate) | at least 0 ns | 11.78 ns, 0.128 ns | routed | met |
+| logic_brownout_delay, with ikat_ctrl in d_cosim | at most 2 us | 0.56 to 1.26 us | corners | met |
+| logic_release, logic_power_up_release, CLK edges from por_n to RST_N | 65 to 67 | 66 | corners | met |
+| logic_clock_stopped, RST_N high with CLK stopped | 0 us | 0 us | corners | met |
+| logic_testmode_exit, RST_N low through test mode and its exit | 0 us | 0 us | corners | met |
 
-Printed figures without a row, from the same run: vsense and vref move 7.5 to 8.6 mV and 3.8 to 4.9 mV peak to peak under 150 mV of 1 MHz ripple on VDDIO; the comparator kicks vref by -2.9 to -4.0 mV when it decides and +4.1 to +5.5 mV when it releases; with the rail 20 mV under its falling trip, por_n peaks at 16 uV or less while VDDIO ramps.
+Printed figures without a row, from the same run: vsense and vref move 7.5 to 8.6 mV and 3.8 to 4.9 mV peak to peak under 150 mV of 1 MHz ripple on VDDIO; the comparator kicks vref by -2.9 to -4.0 mV when it decides and +4.1 to +5.5 mV when it releases; with the rail 20 mV under its falling trip, por_n peaks at 16 uV or less while VDDIO ramps. The model bench gives a yield of 100 % of 1,000 trimmed samples inside ±18 mV at every corner, and a noise estimate of 0.20 to 1.04 mV at 3 sigma at the rail from .noise.
+
+flow.violations adds the detailed router's violations, the platform's KLayout DRC deck, antenna nets from check_antennas and slew, capacitance and fanout violations at both corners. The deck's 15 global density and coverage rules (Activ, GatPoly and Metal1 to TopMetal2, some over 800 x 800 um windows) are left out of that count and printed by the flow bench: they judge a whole die after its fill, and a 140 um block without fill cannot meet them. DRC and LVS of the routed block by IHP's full decks were not run, since the flow's `make lvs` fails as installed.
 
 The drawn core passes DRC (kit deck, zero errors) and LVS (ikat_bgcore 146 devices, ikat_ea 25) in signoff, and its planted layout fault is refused by LVS. signoff's area figures are 24,696 um² for ikat_bgcore and 18,696 um² for ikat_ea. layout/rules.py finds no LU.b or wide-metal spacing violation; the farthest N+ point from a substrate tie is 5.0 um. The drawn core is shown in doc/core_layout.png.
 
-The verdicts of that run were SIGNOFF OPEN for signoff/ikat.toml, where every failure is an open row of signoff/pending (the model, ikat_ctrl and its flow, not built yet), and SIGNOFF PASS for signoff/ikat_core.toml. The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run. The previous full run, on commit fe39fc7, took about 48 minutes, most of it in repeats of runs that stalled at the comparator's Schmitt trigger, which is now a plain inverter.
+The verdicts of that run were SIGNOFF PASS for signoff/ikat.toml and for signoff/ikat_core.toml, and every planted fault (the bias string, the divider's top string, the short stretch of ikat_ctrl, and the mirrored layout) was caught. The stretch row model_trim_stretch is missed and printed, as the post-trim budget expected, and gates nothing. The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run. The previous full run, on commit fe39fc7, took about 48 minutes, most of it in repeats of runs that stalled at the comparator's Schmitt trigger, which is now a plain inverter.
 
 Runs outside CI are recorded under doc/, each naming its commit: doc/loop_points.md and doc/saturation_margins.md (fifteen points, every point met), doc/review_runs.md (the review's corner runs and the crossings), and doc/trim_mismatch.md, 30 mismatch samples trimmed at 27 C and held at -40 and 125 C over 3.0 to 3.6 V: worst trimmed error -7.75 mV at fast_hot and -9.48 mV at slow_cold, 3 sigma 9.0 and 13.5 mV, every sample inside ±18 mV.
 

@@ -1,0 +1,155 @@
+# IKAT brown-out and power-on-reset monitor
+
+IKAT watches the 1.2 V core rail (VCORE) of a processor or accelerator and holds RST_N low while that rail is below a falling trip of 1.080 V. It is built in IHP SG13G2 and runs from the 3.3 V I/O rail (VDDIO). A one-time 5-bit trim sets the trip to within ±18 mV over process, 3.0 to 3.6 V of VDDIO and -40 to 125 C. A test mode lets a production tester read the trip, or the comparator's threshold alone, without resetting the die.
+
+The trip is an npn13G2 bandgap's 0.600 V reference compared with a tap of an rhigh divider on VCORE. The comparator adds its hysteresis on the rising side only, so the falling trip carries nothing but the comparator's offset. Reset asserts asynchronously as soon as the comparator decides. ikat_ctrl, a small block of standard cells on VCORE, releases RST_N 64 clocks of CLK after the rail has recovered, behind a two-flop synchroniser.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDIO | supply | 3.0 to 3.6 V | I/O rail, supplies every analog block |
+| VCORE | supply, sensed | 1.2 V | monitored core rail, also supplies ikat_ctrl and the down shifters |
+| VSS | ground | 0 V | ground and substrate |
+| TRIM[4:0] | input, static | VDDIO | trim code, 16 for the untrimmed mid point |
+| CLK | input | VCORE | reset-stretch clock, 50 MHz nominal |
+| TEST_MODE | input | VCORE | high in test mode; drive it, since a floating input leaves the reset state undefined |
+| FORCE | analog | 0 to VDDIO | in test mode joined to the divider tap and sensed by the comparator on a separate switch |
+| RST_N | output | VCORE | reset to the core, low while the rail is bad and for 64 clocks after it recovers |
+| CMP_OUT | output | VCORE | raw comparator decision in test mode, low outside test mode |
+
+## Normal operation
+
+When VDDIO comes up, the bias block holds reset until VDDIO is above about 2.6 V, the bias current flows, the reference is alive and a settle timer has run. The comparator then releases por_n once VCORE is above the rising trip, whichever rail comes up last. por_n reaches ikat_ctrl, whose two synchronising flip-flops and 6-bit counter release RST_N on the 66th rising edge of CLK after por_n rises (2 to synchronise and 64 to stretch). RST_N stays low while CLK is stopped, and it is never released by a counter that wakes in an unknown state, because por_n is low at power-up and clears every register.
+
+A brown-out takes por_n low within the reset delay in the table below, and ikat_ctrl takes RST_N low at once and clears its counter. por_n rises again 6 to 10 us after the rail is back above the rising trip. This delay is deliberate, so that a short glitch from a VDDIO step cannot release reset. RST_N then follows 66 clock edges later.
+
+![Brown-out and release](plots/brown_out.png)
+
+![Start-up](plots/start_up.png)
+
+## Electrical characteristics
+
+Each row below is a row of the sign-off configurations, with its minimum and maximum over the corners and temperatures that the row asks for, and its typical figure at tt and 27 C. The corners are tt (27 C, 3.3 V), slow_cold (ss, 3.0 V, passives and bipolars at their worst case, -40 C) and fast_hot (ff, 3.6 V, best case, 125 C), and accuracy rows add -40, 27 and 125 C at every corner. The Source column says whether a figure comes from the model, from the schematic, or from the extracted layout of the drawn core (ikat_bgcore and ikat_ea). Where the core is extracted, the other four analog blocks are simulated from their schematics with estimated wire loads.
+
+<!-- electrical table: written by scripts/datasheet_table.py, do not edit by hand -->
+
+Figures from the run of .ci/run on a clean clone of commit 9d91629 with an empty HOME, on 2026-12-25 (1,212 s by its own count).
+
+| Row | Figure | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| monitor_typical | falling trip, mid trim code, untrimmed | 1080 | 1080 | 1080 | 1005 to 1155 | mV | schematic, core extracted |
+| monitor_corners | falling trip, mid trim code, inside the trim range | 1074 | 1080 | 1086 | 985 to 1175 | mV | schematic, core extracted |
+| trip_after_trim | falling trip error from 1.080 V after trim, worst over 3.0 to 3.6 V | -3.14 | 0.004604 | 3.166 | ±18 | mV | schematic, core extracted |
+| supply_shift | falling trip shift over 3.0 to 3.6 V | 0.000237 | 0.001818 | 0.00927 | ≤ 6 | mV | schematic, core extracted |
+| untrimmed_spread | untrimmed falling trip, one sigma of the mismatch run (3 sigma under 75 mV) | 11.21 |  | 11.21 | ≤ 25 | mV | schematic, core extracted |
+| untrimmed_spread_stretch (stretch) | untrimmed falling trip, one sigma (3 sigma under 50 mV) | 11.21 |  | 11.21 | ≤ 16.67 | mV | schematic, core extracted |
+| hysteresis | rising minus falling trip, referred to the rail | 25.09 | 25.58 | 26.15 | 15 to 35 | mV | schematic, core extracted |
+| reset_delay | rail 50 mV below the falling trip to reset asserted | 0.5606 | 0.7935 | 1.287 | ≤ 2 | us | schematic, core extracted |
+| phase_margin | bandgap loop through the error amplifier, Tian double injection | 82.64 | 83.73 | 84.74 | ≥ 55 | deg | schematic, core extracted |
+| startup | bias and 0.600 V reference settled after a 10 us I/O-rail ramp | 19.63 | 22.6 | 27.91 | ≤ 50 | us | schematic, core extracted |
+| supply_current | current from the 3.3 V rail, idle | 16.51 | 16.51 | 16.51 | ≤ 40 | uA | schematic, core extracted |
+| model_agreement | model minus transistor falling trip at the same corner and code | -0.1379 | -0.059 | -0.02243 | ±4 | mV | model, from block runs with the core extracted |
+| model_trim_stretch (stretch) | model trip error after trim, worst over temperature, supply and its mismatch samples | -15.79 | -12.03 | 11.55 | ±10 | mV | model, from block runs with the core extracted |
+| logic_bench | failed checks of the self-checking bench | 0 | 0 | 0 | ≤ 0 |  | RTL in Icarus |
+| logic_reset_known | outputs unknown after reset in Icarus | 0 | 0 | 0 | ≤ 0 |  | RTL in Icarus |
+| flow_routed | routing, DRC and antenna violations of the stock flow | 0 | 0 | 0 | ≤ 0 |  | routed netlist, OpenSTA |
+| flow_setup_slow | setup slack at the slow corner with 5% derate | 11.49 | 11.49 | 11.49 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_hold_slow | hold slack at the slow corner with 5% derate | 0.3743 | 0.3743 | 0.3743 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_setup_fast | setup slack at the fast corner with 5% derate | 11.78 | 11.78 | 11.78 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_hold_fast | hold slack at the fast corner with 5% derate | 0.1283 | 0.1283 | 0.1283 | ≥ 0 | ns | routed netlist, OpenSTA |
+| vddio_sequencing | por_n high with VCORE at 1.00 V under VDDIO ramps of 10 us and 1 ms and a sag to 1.5 V | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| vcore_sequencing | por_n high below 1.062 V while VCORE ramps over 1 ms with FORCE at 0.7 V | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| ready_after_settle | ready rises after the bias and vref have settled | 60.06 | 97.71 | 145.9 | ≥ 0 | us | schematic, core extracted |
+| collapse_delay | reset from the rail passing 1.03 V while it collapses to 0.6 V at 1 V/us | 0.5215 | 0.7297 | 1.006 | ≤ 2 | us | schematic, core extracted |
+| testmode_trip | falling trip read on CMP_OUT in test mode, FORCE undriven, minus the normal-mode trip | -0.805 | -0.5621 | -0.359 | ±1 | mV | schematic, core extracted |
+| testmode_step | trip step per code read in test mode between codes 16 and 20 | 6.709 | 6.793 | 6.896 | 5.5 to 7.5 | mV | schematic, core extracted |
+| force_sense | FORCE driven from 100 Ohm at the cmp_raw flip, minus vsense at the normal-mode falling trip | -0.07643 | -0.06591 | -0.05946 | ±0.5 | mV | schematic, core extracted |
+| single_edges | por_n edges in the slow-ramp run, one falling and one rising | 2 | 2 | 2 | 2 |  | schematic, core extracted |
+| vddio_step_good | por_n low while VDDIO steps between 3.0 and 3.6 V in 1 us, rail 20 mV above the falling trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| vddio_step_reset | por_n high while VDDIO steps between 3.0 and 3.6 V in 1 us after a trip, rail 10 mV below the rising trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| vddio_ripple | por_n low under 150 mV of VDDIO ripple at 100 kHz, 1 MHz and 10 MHz, rail 12 mV above the falling trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| rail_order | por_n high while VDDIO ramps up in 10 us with the rail between its falling and rising trips | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| replica_phase_margin | comparator replica loop that forces vref across Rh, Tian double injection, worse of hysteresis on and off | 68.54 | 70.38 | 71.78 | ≥ 55 | deg | schematic, core extracted |
+| phase_margin_mismatch | bandgap loop through the error amplifier, every mismatch sample | 83.45 |  | 84.81 | ≥ 55 | deg | schematic, core extracted |
+| saturation_margin | least Vds - Vdsat of every MOS and Vce - Vce,sat of every npn13G2 meant to be saturated, idle and balanced | 113.3 | 208.1 | 208.1 | ≥ 50 | mV | schematic, core extracted |
+| divider_mid_trip | falling trip at code 16 from the divider's tap ratio against an exact 0.600 V, so within a step of 1.080 V | 1.0800 | 1.0800 | 1.0802 | 1.075 to 1.085 | V | schematic |
+| logic_brownout_delay | rst_n low after the rail falls 50 mV under its trip, with ikat_ctrl acting | 0.5571 | 0.7814 | 1.258 | ≤ 2 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| logic_release | CLK edges from por_n rising after a brown-out to rst_n rising: 2 synchronising and 64 stretch, one either way for the phase of por_n | 66 | 66 | 66 | 65 to 67 |  | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| logic_power_up_release | CLK edges from por_n rising at power-up to rst_n rising | 66 | 66 | 66 | 65 to 67 |  | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| logic_clock_stopped | rst_n high with CLK stopped, through power-up and a brown-out | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| logic_testmode_exit | rst_n low from entry into test mode to 10 us after its exit, FORCE taken under the threshold and raised before the exit | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| core_vbg | vbg of the drawn core at which va equals vb | 1.0358 | 1.0419 | 1.0452 | 1.025 to 1.06 | V | extracted layout |
+| ea_offset | systematic input offset of the drawn amplifier with vbg fed back through 5/7 | -1.104e-06 | -1.104e-06 | 0.0001313 | ±2 | mV | extracted layout |
+
+<!-- end of electrical table -->
+
+![Trip after trim against temperature](plots/trim_temperature.png)
+
+![Bandgap loop gain and phase](plots/loop_gain.png)
+
+## Trim procedure
+
+Trim each die at 27 C and 3.3 V, then hold the code over temperature and supply.
+
+1. Raise TEST_MODE, so that RST_N stays high and CMP_OUT shows the comparator. Leave FORCE undriven (high impedance).
+2. Set TRIM to 16, hold VCORE at 1.2 V, then ramp it down at 10 V/s or slower and note the VCORE at which CMP_OUT falls. This is the falling trip at code 16, divider included.
+3. Each code moves the trip by 6.5 mV, and a higher code raises it. Take the code nearest 16 + (1.080 V - trip) / 6.5 mV, measure it and both its neighbours the same way, and keep the code whose trip lies nearest 1.080 V.
+4. Bring VCORE back above the rising trip (1.2 V), so that CMP_OUT is high, and only then lower TEST_MODE.
+5. Fix the code on the TRIM pins.
+
+With 10 V/s at the rail the comparator lags the ramp by well under 0.5 mV. A tester's pin of 50 pF on FORCE, even undriven, loads the tap, so ramp at 2.5 V/s or slower while it is connected.
+
+## Test mode: force and sense
+
+In test mode (TEST_MODE high) force_en is high, RST_N is held high, CMP_OUT follows the comparator, and por_n is ignored, so a low por_n neither resets the die nor clears the stretch counter. The divider's mux output leaves vsense and joins FORCE through one switch, and FORCE joins vsense through a second switch that carries no current.
+
+| FORCE | What the tester reads |
+|---|---|
+| undriven, VCORE swept | the whole falling trip, divider included, on CMP_OUT |
+| driven from a low-impedance source, swept | the comparator's threshold (vref plus offset) on CMP_OUT, since vsense equals FORCE |
+| read by a high-impedance meter | the tap voltage of the selected code |
+
+Before you lower TEST_MODE, raise FORCE (or VCORE with FORCE undriven) until CMP_OUT is high. por_n is then high when ikat_ctrl stops ignoring it, and RST_N stays high through the exit. If the rail is truly low when TEST_MODE falls, RST_N asserts at once, since there is no blanking after test mode.
+
+## Accuracy model, noise and yield
+
+The model bench predicts the falling trip from block runs that it makes itself at the corner, with the drawn core extracted:
+
+falling trip = vref(T, VDDIO) / ratio(code, T) + (threshold + comparator offset) / ratio - vref / ratio x divider ratio error + (bandgap constant + PTAT x T / 300.15 K) / ratio + amplifier gain x amplifier offset / ratio
+
+The rising trip adds the hysteresis. vref comes from the reference at -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, the ratios from the divider at every code, the threshold and the hysteresis from the comparator alone. The mismatch terms come from 30 or 31 separate instances of each block with only the device family of that term drawn: the comparator's and the amplifier's input offsets (MOS), the divider's ratio error at code 16 (rhigh), and the bandgap core's npn13G2 area error at the three temperatures, fitted to a constant and a PTAT part. At code 16 the model agrees with the whole monitor's own falling trip within a fraction of a millivolt at every corner (model_agreement in the table).
+
+The model trims each of 1,000 samples (seed 20261225) at 27 C and 3.3 V by the same search as the tester, then holds its code over -40 to 125 C and 3.0 to 3.6 V. Every sample lies inside ±18 mV at every corner, so the yield is 100 % of 1,000. The worst sample reaches about 12 to 16 mV, so the ±10 mV stretch is not met, as the post-trim budget expected. It is the PTAT residual of the npn13G2 mismatch (8.7 mV one sigma at the rail before trim) that a trim at 27 C cannot remove.
+
+The model's figures below come from the same CI run as the electrical table.
+
+| Corner | Code | Worst sample (mV) | Mean of each sample's worst (mV) | 3 sigma (mV) | 30 transistor samples: worst, mean, 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 16 | -12.0 | -2.0 | 11.7 | not run |
+| slow_cold | 15 | +11.5 | -1.4 | 13.0 | -9.48, -1.48, 13.5 |
+| fast_hot | 17 | -15.8 | -2.5 | 12.5 | -7.75, -3.28, 9.0 |
+
+The transistor columns come from the 30-sample trim run recorded in the report "Trimmed trip with mismatch", made from commit 511c11c. At slow_cold the model's spread matches the transistors', and at fast_hot it reads 40 % higher. The model leaves out the mismatch of the core's rppd resistors and of the bias block, and it takes the comparator's spread from its rising threshold, which also carries the hysteresis current's mismatch, because DC sweeps through the hysteresis window were not single-valued. It is expected to read somewhat high.
+
+Noise is an estimate from .noise: the reference path's noise at vref and the comparator's input noise with the divider, integrated to the comparator's bandwidth (130 to 260 kHz) and referred to the rail. The 3-sigma estimate is 0.2 mV at tt and slow_cold and 1.0 mV at fast_hot, where the reference's noise below 100 kHz is five times higher. Both lie inside the 1.5 mV line of the post-trim budget. The bench first checks that a lone rppd and a lone rhigh resistor give their 4kTR noise in .noise.
+
+## Saturation margins
+
+Every MOS and npn13G2 that is meant to be saturated keeps at least 50 mV of Vds - Vdsat (Vce - Vce,sat for the bipolars) in the idle and the balanced state at all fifteen process and temperature points (tt, ff, ss, fs and sf at -40, 27 and 125 C, code 16, 3.3 V). The least margin is 94.7 mV, at ss and 125 C in the bias block's xq3a, and the most binding device at and below 27 C is the amplifier's x10 (142 to 220 mV). The margin at the three sign-off corners is in the table above (saturation_margin), and the full table is in the saturation-margin report under doc/.
+
+## Area
+
+| Block | Area (um²) | Source |
+|---|---|---|
+| ikat_bgcore (drawn) | 24,696 | signoff, drawn layout |
+| ikat_ea (drawn) | 18,696 | signoff, drawn layout |
+| ikat_bias, ikat_divider, ikat_comparator, ikat_levels | about 85,000 | estimate |
+| ikat_ctrl | 673 of cells in a 140 x 140 um block | synthesis, and the flow's floorplan |
+| Whole macro | about 160,000 (0.16 mm²) | estimate |
+
+The four undrawn blocks are estimated from the gate, resistor and capacitor areas (W x L) in their schematics, 16,900 um² in all, times the ratio of drawn area to the same device area in the drawn core (43,392 um² for 8,660 um², so 5.0). The comparator's hysteresis and replica resistors (7,900 um² of rppd) and the bias block's capacitors (3,500 um²) make up most of it. The ratio counts the core's npn13G2 units as no device area, so the estimate errs high. The whole-macro figure adds ikat_ctrl's 140 x 140 um block and 10 % for wiring between blocks. It is an estimate, not a drawn figure.
+
+![Drawn bandgap core and amplifier](core_layout.png)
+
+![ikat_ctrl after the stock OpenROAD flow](ctrl_layout.png)
