@@ -286,18 +286,7 @@ def measurement(setting):
 
 
 def command():
-    try:
-        setting = simulate.Setting()
-        print(f"model: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V", flush=True)
-        figures = measurement(setting)
-    except (simulate.SimulationError, measure.MeasureError, model_runs.BlockError, ModelError, ValueError,
-            OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    figures["attempt"] = setting.attempt
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return monitor.command("model", measurement, (model_runs.BlockError, ModelError, ValueError, OSError))
 
 
 if __name__ == "__main__":

@@ -268,13 +268,16 @@ def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
     return fall, max(low - began, 0.0), moved(decided, -1), moved(released, 1)
 
 
-def command(name, measurement):
-    """Run a measurement at signoff's corner, print its figures as 'name = value', and return the exit code."""
+def command(name, measurement, errors=()):
+    """Run a measurement at signoff's corner, print its figures as 'name = value', and return the exit code.
+
+    errors are further exception classes that end the run as failed.
+    """
     try:
         setting = simulate.Setting()
         print(f"{name}: corner {setting.corner}, {setting.temp:g} C, {setting.vdd:g} V", flush=True)
         figures = measurement(setting)
-    except (simulate.SimulationError, measure.MeasureError) as error:
+    except (simulate.SimulationError, measure.MeasureError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     figures["attempt"] = setting.attempt
