@@ -24,7 +24,7 @@ ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force
 
 ## Results
 
-The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 9d91629 with an empty HOME, on 2026-12-25; it finished in 1,212 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 67 command-bench runs that simulate the monitor took its figures on the first attempt. The rows that the earlier runs on commits 551713e and bf71fdf also measured gave the same figures there. The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 9d91629 with an empty HOME, on 2026-12-25; it finished in 1,212 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 67 command-bench runs that simulate the monitor took its figures on the first attempt. The rows that the earlier runs on commits 551713e and bf71fdf also measured gave the same figures there. A second run of `.ci/run` on a clean clone of commit 026c51e, whose changes since 9d91629 share the layout-picture code and the command wrapper and add documents, gave the same figures, verdicts and first attempts in 1,171 s. The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -129,6 +129,7 @@ A single testbench can be run at one corner while designing, for example `signof
 
 ## Notes on the tools
 
+- ngspice's adc_bridge reports an unknown level while its input lies between its two thresholds, and a 0 to X to 1 edge clocks a Verilog register twice. The d_cosim wrapper of ikat_ctrl (benches/ikat_ctrl_cosim.sv) holds each input at its last known level (note "ikat_ctrl in d_cosim released reset after half its stretch").
 - `signoff extract` writes every npn13G2 of the drawn core without the schematic's `selft=0`, so the kit's default turns self-heating on, which stalled the cold runs. layout/extracted.py takes Magic's netlist, gives those units `selft=0` and changes nothing else, and both configurations sign off on it through their `extracted` key. Its capacitance is Magic's.
 - Magic leaves the body of each rppd unit as a node of its own, tied to ground through 1e15 Ohm, and about 580 of the core's 830 fF sit on those nodes. With Sparse 1.3 that fill-in made the monitor's runs up to nine times slower at -40 C, so the runs use KLU below 100 C and Sparse above, where KLU was four times slower.
 - ngspice stalled ("timestep too small") at about one comparator decision in four, naming an npn13G2 of the bias block. Each stall inspected came where the comparator's Schmitt trigger flipped: Newton failed on a long step across its regenerative edge, and no shorter step converged. By a reading of ngspice's source, not tested with a changed build, the shorter steps start from the failed iterate, at which the kit's compiled MOS models evaluate. The Schmitt trigger is now a plain inverter (note "The Schmitt trigger after the second stage stalled the simulator"). A run that still stalls is repeated by ikat/monitor.py with a shorter largest step, the other solver, a tighter chgtol, trtol=3 or method=trap in turn, each about the cost of one run, with gmin and the shunt kept the same so that a figure does not move with the attempt; each bench prints the attempt that made its figures as `attempt` (note "Whole-monitor runs stalled at events").
