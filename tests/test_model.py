@@ -1,6 +1,7 @@
 """Trip model tests"""
 
 import pathlib
+import struct
 import types
 
 import numpy as np
@@ -172,21 +173,33 @@ def test_header_without_sections_fails():
         model_runs.header(setting_for(CASES, CASES / "model_header.spice"), ("dio",))
 
 
-def test_block_output_is_read():
-    plot = model_runs.plots(setting_for(CASES, None), "model_divider.raw", 1)[0]
+@pytest.fixture
+def block_output(tmp_path):
+    """A three-node operating point as ngspice writes it in binary, and the same cut short by 12 bytes."""
+    head = ("Title: * divider\nDate: none\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\n"
+            "No. Points: 1\nVariables:\n\t0\tv(vsense0)\tvoltage\n\t1\tv(vsense1)\tvoltage\n"
+            "\t2\tv(vsense2)\tvoltage\nBinary:\n")
+    whole = head.encode() + struct.pack("<3d", 0.6, 0.6006, 0.5994)
+    (tmp_path / "model_divider.raw").write_bytes(whole)
+    (tmp_path / "model_truncated.raw").write_bytes(whole[:-12])
+    return setting_for(tmp_path, None)
+
+
+def test_block_output_is_read(block_output):
+    plot = model_runs.plots(block_output, "model_divider.raw", 1)[0]
     assert model_runs.vector(plot, "vsense1")[0] == pytest.approx(0.6006)
 
 
-def test_truncated_or_missing_block_output_fails():
+def test_truncated_or_missing_block_output_fails(block_output):
     with pytest.raises(raw.RawError):
-        model_runs.plots(setting_for(CASES, None), "model_truncated.raw", 1)
+        model_runs.plots(block_output, "model_truncated.raw", 1)
     with pytest.raises(model_runs.BlockError):
-        model_runs.plots(setting_for(CASES, None), "model_divider.raw", 2)
-    plot = model_runs.plots(setting_for(CASES, None), "model_divider.raw", 1)[0]
+        model_runs.plots(block_output, "model_divider.raw", 2)
+    plot = model_runs.plots(block_output, "model_divider.raw", 1)[0]
     with pytest.raises(model_runs.BlockError):
         model_runs.vector(plot, "vsense7")
     with pytest.raises(FileNotFoundError):
-        model_runs.plots(setting_for(CASES, None), "model_absent.raw", 1)
+        model_runs.plots(block_output, "model_absent.raw", 1)
 
 
 def test_decision_of_a_known_sweep():
