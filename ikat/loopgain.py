@@ -2,7 +2,6 @@
 
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -143,20 +142,6 @@ def nodesets(state):
     return "\n".join(f".nodeset v({node})={volts:.9g}" for node, volts in sorted(state.items()))
 
 
-def _ngspice(setting, stem, text):
-    deck = stem.with_suffix(".sp")
-    deck.write_text(text)
-    log = stem.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=setting.folder)
-    output = log.read_text(errors="replace")
-    errors = [match.group(0).strip() for match in simulate.ERRORS.finditer(output)]
-    if done.returncode or errors:
-        raise simulate.SimulationError(f"{deck.name}: {errors[0] if errors else f'exit code {done.returncode}'}; see {log}")
-    return output
-
-
 def _head(setting, name, includes):
     return "\n".join([f"* {name}", f".include {setting.header}", f".include {setting.netlist}",
                       *(f".include {path}" for path in includes)])
@@ -179,7 +164,7 @@ def settle(setting, circuit, name, probe, includes=()):
         lines += [f".tran 0.1u {SETTLE_END:.9g} 0 {SETTLE_STEP:.9g} uic", ".control", "set filetype=binary", "run",
                   f"write {rawfile.name}", ".endc", ".end", ""]
         try:
-            _ngspice(setting, stem, "\n".join(lines))
+            simulate.batch(setting.folder, stem, "\n".join(lines))
             return raw.last(rawfile)
         except simulate.SimulationError as error:
             if simulate.STALL not in str(error).lower() or attempt + 1 == len(SETTLE_ATTEMPTS):
@@ -215,7 +200,7 @@ def tian(setting, circuit, state, name, operating, probe, includes=(), start=1.0
                  *settings, ".control", "set filetype=binary", start_point, "op",
                  f"write {pointfile.name} " + " ".join(f"v({node})" for node in checked), ".endc", ".end", ""]
         try:
-            output = _ngspice(setting, stem, "\n".join(lines))
+            output = simulate.batch(setting.folder, stem, "\n".join(lines))
         except simulate.SimulationError:
             output = stem.with_suffix(".log").read_text(errors="replace")
             if transient or not FALLBACK.search(output):
@@ -253,7 +238,7 @@ def tian(setting, circuit, state, name, operating, probe, includes=(), start=1.0
         lines = [_head(setting, f"{name} {kind} injection", includes), circuit("dc {vdd}"),
                  probe_lines(probe, *magnitudes), *settings, ".control", "set filetype=binary", start_point,
                  f"ac dec 20 {start:g} {stop:g}", f"write {files[kind].name} {probes}", ".endc", ".end", ""]
-        output = _ngspice(setting, stem, "\n".join(lines))
+        output = simulate.batch(setting.folder, stem, "\n".join(lines))
         if not transient and FALLBACK.search(output):
             raise LoopError(f"{stem.name}: ngspice fell back to a transient operating point in the AC run; "
                             f"see {stem.with_suffix('.log')}")

@@ -1,15 +1,14 @@
 """Block runs for the trip model"""
 
 import re
-import subprocess
 
 import numpy as np
 
-from . import raw, simulate
+from . import monitor, raw, simulate, trim
 
 TEMPS = (-40.0, 27.0, 125.0)
-SUPPLIES = (3.0, 3.3, 3.6)
-MID_CODE = 16
+SUPPLIES = trim.SUPPLIES
+MID_CODE = monitor.MID_CODE
 VBG_RANGE = (0.9, 1.2)
 BOLTZMANN = 1.380649e-23
 
@@ -88,20 +87,13 @@ def run(setting, name, head, body):
     """Simulate one deck and return its log text; raw files are written by the deck's own commands."""
     setting.runs += 1
     stem = setting.folder / f"{setting.runs:02d}_{name}"
-    deck = stem.with_suffix(".sp")
-    deck.write_text("\n".join([f"* {name}", head, f".include {setting.netlist}", body, ".end", ""]))
-    log = stem.with_suffix(".log")
     # remove raw files of an earlier run, since the decks append to them
     for written in set(re.findall(r"^write (\S+)", body, re.M)):
         (setting.folder / written).unlink(missing_ok=True)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=setting.folder)
-    text = log.read_text(errors="replace")
-    errors = [match.group(0).strip() for match in simulate.ERRORS.finditer(text)]
-    if done.returncode or errors:
-        raise BlockError(f"{deck.name}: {errors[0] if errors else f'exit code {done.returncode}'}; see {log}")
+    text = simulate.batch(setting.folder, stem, "\n".join([f"* {name}", head, f".include {setting.netlist}", body,
+                                                           ".end", ""]))
     if "operating point could not be simulated" in text or "DC solution failed" in text:
-        raise BlockError(f"{deck.name}: no operating point; see {log}")
+        raise BlockError(f"{stem.name}.sp: no operating point; see {stem.with_suffix('.log')}")
     return text
 
 

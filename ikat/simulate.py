@@ -57,6 +57,25 @@ def run(setting, body, name, temp=None, vdd=None, attempts=3):
             print(f"simulate: {name} stalled; repeating it as attempt {attempt + 1}", flush=True)
 
 
+def batch(folder, stem, text, rawfile=None):
+    """Write text as the deck stem.sp, run ngspice on it in folder and return its log.
+
+    A non-zero exit or an error line in the log raises SimulationError. With rawfile, ngspice writes its
+    vectors there; otherwise the deck writes its own.
+    """
+    deck = stem.with_suffix(".sp")
+    deck.write_text(text)
+    log = stem.with_suffix(".log")
+    command = ["ngspice", "-b", *(["-r", str(rawfile)] if rawfile else []), str(deck)]
+    with open(log, "w") as out:
+        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    output = log.read_text(errors="replace")
+    errors = [match.group(0).strip() for match in ERRORS.finditer(output)]
+    if done.returncode or errors:
+        raise SimulationError(f"{deck.name}: {errors[0] if errors else f'exit code {done.returncode}'}; see {log}")
+    return output
+
+
 def _run_once(setting, body, name, temp, vdd):
     setting.runs += 1
     stem = setting.folder / f"{setting.runs:02d}_{name}"
@@ -65,17 +84,8 @@ def _run_once(setting, body, name, temp, vdd):
         lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
-    deck = stem.with_suffix(".sp")
-    deck.write_text("\n".join(lines + [body, ".end", ""]))
-    log = stem.with_suffix(".log")
     rawfile = stem.with_suffix(".raw")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "-r", str(rawfile), str(deck)], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=setting.folder)
-    text = log.read_text(errors="replace")
-    errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
-    if done.returncode or errors:
-        raise SimulationError(f"{deck.name}: {errors[0] if errors else f'exit code {done.returncode}'}; see {log}")
+    text = batch(setting.folder, stem, "\n".join(lines + [body, ".end", ""]), rawfile)
     if temp is not None and f"TEMP = {float(temp):f}" not in text:
-        raise SimulationError(f"{deck.name} did not run at {temp} C; see {log}")
+        raise SimulationError(f"{stem.name}.sp did not run at {temp} C; see {stem.with_suffix('.log')}")
     return raw.last(rawfile)
