@@ -5,12 +5,12 @@ import time
 
 import numpy as np
 
-from . import measure, model_runs, monitor, simulate
+from . import measure, model_runs, monitor, trim
 
-TARGET = 1.080
+TARGET = trim.TARGET
 LIMIT = 0.018           # V, trimmed falling trip error of the specification
-SEARCH_TEMP = 27.0
-SEARCH_VDD = 3.3
+SEARCH_TEMP = trim.SEARCH_TEMP
+SEARCH_VDD = trim.SEARCH_VDD
 YIELD_SAMPLES = 1000
 YIELD_SEED = 20261225
 ABSOLUTE_ZERO = -273.15

@@ -73,12 +73,11 @@ def code_pins(changes, vdd, edge=1e-6):
     return lines
 
 
-def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), pins=None):
-    """The monitor with its supplies, pins and next-stage loads; rail and supply are lists of (time, volts).
+def supplies(rail, attempt, supply=None):
+    """VDDIO and VCORE through their source impedance; rail and supply are lists of (time, volts).
 
-    Without supply, VDDIO ramps to the corner's value in 10 us. A repeated attempt moves the power-up
-    ramps a little and takes the next entry of ATTEMPTS, since ngspice can stall on an event that other
-    integration settings pass.
+    Without supply, VDDIO ramps to the corner's value in 10 us. A repeated attempt moves both power-up
+    ramps a little.
     """
     rail = [rail[0], (rail[1][0] + 5e-6 * attempt, rail[1][1]), *rail[2:]]
     if supply is None:
@@ -86,22 +85,34 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, forc
     else:
         supply = [supply[0], (supply[1][0] + 3e-6 * attempt, supply[1][1]), *supply[2:]]
         vddio = f"pwl({pwl(supply)})"
+    return [f"vdd vddio_src 0 {vddio}", "rdd vddio_src vddio 1", "cdd vddio 0 100n",
+            f"vcore vcore_src 0 pwl({pwl(rail)})", "rcore vcore_src vcore 10"]
+
+
+def trim_pins(code):
+    """Static trim pins tied through 1 kOhm to VDDIO's source or to ground."""
+    return [f"rt{bit} {'vddio_src' if level else '0'} t{bit} 1k" for bit, level in zip("43210", bits(code))]
+
+
+def options(attempt):
+    """The .options line of an attempt, and its largest step."""
     extra, longest = ATTEMPTS[attempt]
-    options = " ".join([".options", SHUNTS, *([extra] if extra else [])])
+    return " ".join([".options", SHUNTS, *([extra] if extra else [])]), longest
+
+
+def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), pins=None):
+    """The monitor with its supplies, pins and next-stage loads; rail and supply are lists of (time, volts).
+
+    A repeated attempt moves the power-up ramps a little and takes the next entry of ATTEMPTS, since
+    ngspice can stall on an event that other integration settings pass.
+    """
+    option_line, longest = options(attempt)
     lines = [
         "* supplies through their source impedance, both ramped from zero after an operating point at zero",
-        f"vdd vddio_src 0 {vddio}",
-        "rdd vddio_src vddio 1",
-        "cdd vddio 0 100n",
-        f"vcore vcore_src 0 pwl({pwl(rail)})",
-        "rcore vcore_src vcore 10",
+        *supplies(rail, attempt, supply),
         "* trim pins",
     ]
-    if pins is None:
-        for bit, level in zip("43210", bits(code)):
-            lines.append(f"rt{bit} {'vddio_src' if level else '0'} t{bit} 1k")
-    else:
-        lines += pins
+    lines += trim_pins(code) if pins is None else pins
     lines += [
         f"vfe force_en_src 0 {{{force_en}*vcore}}",
         "rfe force_en_src force_en 1k",
@@ -114,7 +125,7 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, forc
         "xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u",
         "xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
         " ".join([".save v(vcore) v(por_n) v(cmp_raw)", *(f"v({node})" for node in saves)]),
-        options,
+        option_line,
         f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
     return "\n".join(lines)

@@ -106,19 +106,12 @@ def gate_load(node):
 
 def deck(image, timeline, attempt):
     """The monitor, ikat_ctrl in d_cosim, and the tester's CLK, TEST_MODE and FORCE."""
-    rail = [timeline.rail[0], (timeline.rail[1][0] + 5e-6 * attempt, timeline.rail[1][1]), *timeline.rail[2:]]
-    extra, longest = monitor.ATTEMPTS[attempt]
-    options = " ".join([".options", monitor.SHUNTS, *([extra] if extra else [])])
+    option_line, longest = monitor.options(attempt)
     lines = [
         "* supplies through their source impedance",
-        f"vdd vddio_src 0 pwl(0 0 {10e-6 + 3e-6 * attempt:.9g} {{vdd}})",
-        "rdd vddio_src vddio 1",
-        "cdd vddio 0 100n",
-        f"vcore vcore_src 0 pwl({monitor.pwl(rail)})",
-        "rcore vcore_src vcore 10",
+        *monitor.supplies(timeline.rail, attempt),
         "* trim pins at the mid code",
-        *(f"rt{bit} {'vddio_src' if level else '0'} t{bit} 1k"
-          for bit, level in zip("43210", monitor.bits(monitor.MID_CODE))),
+        *monitor.trim_pins(monitor.MID_CODE),
         "* tester: CLK in bursts, TEST_MODE, and FORCE driven through 100 Ohm from above the threshold",
         f"vclk clk_src 0 pwl({levels(clock_points(timeline.clock))})",
         "rclk clk_src clk 50",
@@ -144,7 +137,7 @@ def deck(image, timeline, attempt):
         "xctest test_mode 0 cparasitic c=5f",
         *gate_load("rst_n"), *gate_load("cmp_out"),
         ".save v(vcore) v(por_n) v(cmp_raw) v(clk) v(test_mode) v(rst_n) v(force_en) v(cmp_out)",
-        options,
+        option_line,
         f".tran 1u {timeline.end:.9g} 0 {longest:.4g}",
     ]
     return "\n".join(lines)
