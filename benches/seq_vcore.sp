@@ -15,16 +15,23 @@ rt3 t3 0 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
+rti4 vddio_src ti4 1k
+rti3 ti3 0 1k
+rti2 ti2 0 1k
+rti1 ti1 0 1k
+rti0 ti0 0 1k
 rfe force_en 0 1k
 vforce force_src 0 0.7
 rforce force_src force 1k
-xtop vddio vcore 0 t4 t3 t2 t1 t0 force force_en por_n cmp_raw ikat_top
+xtop vddio vcore 0 t4 t3 t2 t1 t0 ti4 ti3 ti2 ti1 ti0 force force_en por_n cmp_raw cmp_io_raw ikat_top
 
 * core-logic loads
 xlpn pn_b por_n 0 0 sg13_lv_nmos w=0.74u l=0.13u
 xlpp pn_b por_n vcore vcore sg13_lv_pmos w=1.12u l=0.13u
 xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u
 xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u
+xlin ci_b cmp_io_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xlip ci_b cmp_io_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u
 
 .save v(por_n) v(vcore)
 .tran 0.2u 1400u 0 1u uic

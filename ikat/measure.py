@@ -35,13 +35,14 @@ def value_at(time, signal, moment):
     return float(np.interp(moment, time, signal))
 
 
-def trip(time, rail, output, edge, start=0.0, lead=0.0):
-    """Rail voltage at which a rail-supplied output crosses half the rail in the given edge.
+def trip(time, rail, output, edge, start=0.0, lead=0.0, supply=None):
+    """Rail voltage at which an output crosses half its supply in the given edge; the supply is the rail
+    unless given.
 
     The rail is read lead seconds ahead of the crossing, since the output's own edge draws current
     through the rail's source impedance and rings it while it switches.
     """
-    difference = np.asarray(output, float) - 0.5 * np.asarray(rail, float)
+    difference = np.asarray(output, float) - 0.5 * np.asarray(rail if supply is None else supply, float)
     moment = crossing(time, difference, 0.0, edge, start)
     return value_at(time, rail, moment - lead)
 

@@ -1,19 +1,47 @@
 """Whole-monitor testbench: rail ramps, trips and reset delay"""
 
 import sys
+import typing
 
 import numpy as np
 
 from . import measure, simulate
 
-FAST_SLOPE = 2e3       # V/s, bracketing ramp at the rail
-SLOW_SLOPE = 10.0      # V/s, measuring ramp, so the comparator lags by well under 0.5 mV
-WINDOW = (0.005, 0.015)  # V, measuring window on the near and far side of the bracket
-LOW_RAIL = 0.93
-LEAD = 1e-6            # s, the rail is read this far ahead of an output's edge, 10 uV at SLOW_SLOPE
 MID_CODE = 16
-POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before the rail moves
-RAIL_RISE = 20e-6      # s, core rail ramp at power-up
+POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before a rail moves
+IO_RAMP = 10e-6        # s, VDDIO ramp at power-up
+LEAD = 1e-6            # s, the rail is read this far ahead of an output's edge, 10 uV at the core's slow slope
+RECOVER = 20e-6        # s, after a channel's windows, so that por_n has released before the other rail moves
+LOW_RAIL = 0.93        # V, core rail well under every trip
+
+
+class Channel(typing.NamedTuple):
+    """How one channel's trips are bracketed and measured, in volts and volts per second at its rail."""
+
+    prefix: str         # of its marks and figures
+    rail: str           # node of the rail at the IP's pin
+    raw: str            # its raw decision, on VCORE levels
+    mid: float          # trip at MID_CODE, by the trim law
+    step: float         # trip step per code
+    hysteresis: float   # expected
+    span: float         # about the trim law's trip that a bracket covers: corners and 4 sigma of mismatch
+    lag: float          # a bracket's falling trip reads about this low, and its rising trip this high
+    fast: float         # bracket ramp
+    slow: float         # measuring ramp
+    edge: float         # moves between windows
+    window: tuple       # measuring window past and ahead of the trip expected from the bracket
+    floor: float        # lowest rail of a bracket
+
+    def expected(self, code):
+        return self.mid + self.step * (code - MID_CODE)
+
+
+# The core rail's trips are measured at 10 V/s, so the comparator lags by well under 0.5 mV. VDDIO's
+# use the same slopes and windows at the comparator input (its tap ratio is 0.218 against 0.556), and
+# a bracket never takes VDDIO under the lockout's falling threshold (2.35 to 2.56 V over the corners).
+CORE = Channel("", "vcore", "cmp_raw", 1.080, 0.0065, 0.025, 0.060, 0.0055, 2e3, 10.0, 2e4, (0.003, 0.005), LOW_RAIL)
+IO = Channel("io_", "vddio", "cmp_io_raw", 2.750, 0.01375, 0.050, 0.140, 0.013, 5e3, 25.0, 5e4, (0.007, 0.012), 2.62)
+FAST_SLOPE, SLOW_SLOPE = CORE.fast, CORE.slow
 
 # Each attempt at a run: options beside SHUNTS, and largest step. The npn13G2 units of the bias are
 # named when some runs stall at a comparator decision, and which settings pass a given run is hard to
@@ -55,33 +83,39 @@ def pwl(points):
     return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 
 
-def code_pins(changes, vdd, edge=1e-6):
+# Trim pin prefixes of the core rail's and VDDIO's channels
+CORE_PINS, IO_PINS = "t", "ti"
+
+
+def code_pins(changes, prefix=CORE_PINS, edge=1e-6):
     """Trim pins that a tester sets while the part is powered: changes is a list of (time, code), the first at 0.
 
-    Each pin follows VDDIO's 10 us ramp when its bit is set at power-up, and moves in edge seconds afterwards.
+    Each pin is VDDIO's source times its bit, so a set pin follows VDDIO as a static pin does, and a bit
+    moves in edge seconds.
     """
     lines = []
     for position, bit in enumerate("43210"):
-        level = bits(changes[0][1])[position] * vdd
-        points = [(0.0, 0.0), (10e-6, level)]
+        level = bits(changes[0][1])[position]
+        points = [(0.0, level)]
         for moment, code in changes[1:]:
-            new = bits(code)[position] * vdd
+            new = bits(code)[position]
             if new != level:
                 points += [(moment, level), (moment + edge, new)]
                 level = new
-        lines += [f"vt{bit} t{bit}_src 0 pwl({pwl(points)})", f"rt{bit} t{bit}_src t{bit} 1k"]
+        pin = f"{prefix}{bit}"
+        lines += [f"b{pin} {pin}_src 0 v=v(vddio_src)*pwl(time, {', '.join(f'{moment:.9g}, {value}' for moment, value in points)})",
+                  f"r{pin} {pin}_src {pin} 1k"]
     return lines
 
 
 def supplies(rail, attempt, supply=None):
     """VDDIO and VCORE through their source impedance; rail and supply are lists of (time, volts).
 
-    Without supply, VDDIO ramps to the corner's value in 10 us. A repeated attempt moves both power-up
-    ramps a little.
+    The core rail is up from the start. Without supply, VDDIO ramps to the corner's value in IO_RAMP. A
+    repeated attempt moves the VDDIO ramp a little.
     """
-    rail = [rail[0], (rail[1][0] + 5e-6 * attempt, rail[1][1]), *rail[2:]]
     if supply is None:
-        vddio = f"pwl(0 0 {10e-6 + 3e-6 * attempt:.9g} {{vdd}})"
+        vddio = f"pwl(0 0 {IO_RAMP + 3e-6 * attempt:.9g} {{vdd}})"
     else:
         supply = [supply[0], (supply[1][0] + 3e-6 * attempt, supply[1][1]), *supply[2:]]
         vddio = f"pwl({pwl(supply)})"
@@ -89,9 +123,16 @@ def supplies(rail, attempt, supply=None):
             f"vcore vcore_src 0 pwl({pwl(rail)})", "rcore vcore_src vcore 10"]
 
 
-def trim_pins(code):
+def trim_pins(code, prefix=CORE_PINS):
     """Static trim pins tied through 1 kOhm to VDDIO's source or to ground."""
-    return [f"rt{bit} {'vddio_src' if level else '0'} t{bit} 1k" for bit, level in zip("43210", bits(code))]
+    return [f"r{prefix}{bit} {'vddio_src' if level else '0'} {prefix}{bit} 1k" for bit, level in zip("43210", bits(code))]
+
+
+def pins(code, changes=None, prefix=CORE_PINS):
+    """Static pins at code, or pins that follow changes where they hold more than one code."""
+    if changes and len({changed for _, changed in changes}) > 1:
+        return code_pins(changes, prefix)
+    return trim_pins(code, prefix)
 
 
 def options(attempt):
@@ -100,31 +141,41 @@ def options(attempt):
     return " ".join([".options", SHUNTS, *([extra] if extra else [])]), longest
 
 
-def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), pins=None):
+TOP = "xtop vddio vcore 0 t4 t3 t2 t1 t0 ti4 ti3 ti2 ti1 ti0 force force_en por_n cmp_raw cmp_io_raw ikat_top"
+
+
+def loads():
+    """sg13g2_inv_1-sized gates on VCORE as the core logic's loads on por_n, cmp_raw and cmp_io_raw."""
+    lines = []
+    for node, name in (("por_n", "pn"), ("cmp_raw", "cr"), ("cmp_io_raw", "ci")):
+        lines += [f"xl{name}n {name}_b {node} 0 0 sg13_lv_nmos w=0.74u l=0.13u",
+                  f"xl{name}p {name}_b {node} vcore vcore sg13_lv_pmos w=1.12u l=0.13u"]
+    return lines
+
+
+def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), changes=None,
+            io_code=MID_CODE, io_changes=None):
     """The monitor with its supplies, pins and next-stage loads; rail and supply are lists of (time, volts).
 
-    A repeated attempt moves the power-up ramps a little and takes the next entry of ATTEMPTS, since
-    ngspice can stall on an event that other integration settings pass.
+    changes and io_changes are the (time, code) lists of each channel's trim pins where they move. A
+    repeated attempt moves the VDDIO ramp a little and takes the next entry of ATTEMPTS, since ngspice
+    can stall on an event that other integration settings pass.
     """
     option_line, longest = options(attempt)
     lines = [
-        "* supplies through their source impedance, both ramped from zero after an operating point at zero",
+        "* supplies through their source impedance, VDDIO ramped from zero after an operating point at zero",
         *supplies(rail, attempt, supply),
         "* trim pins",
-    ]
-    lines += trim_pins(code) if pins is None else pins
-    lines += [
+        *pins(code, changes),
+        *pins(io_code, io_changes, IO_PINS),
         f"vfe force_en_src 0 {{{force_en}*vcore}}",
         "rfe force_en_src force_en 1k",
         "* FORCE",
         *force,
-        "xtop vddio vcore 0 t4 t3 t2 t1 t0 force force_en por_n cmp_raw ikat_top",
+        TOP,
         "* core-logic loads, sg13g2_inv_1 sized",
-        "xlpn pn_b por_n 0 0 sg13_lv_nmos w=0.74u l=0.13u",
-        "xlpp pn_b por_n vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
-        "xlcn cr_b cmp_raw 0 0 sg13_lv_nmos w=0.74u l=0.13u",
-        "xlcp cr_b cmp_raw vcore vcore sg13_lv_pmos w=1.12u l=0.13u",
-        " ".join([".save v(vcore) v(por_n) v(cmp_raw)", *(f"v({node})" for node in saves)]),
+        *loads(),
+        " ".join([".save v(vcore) v(vddio) v(por_n) v(cmp_raw) v(cmp_io_raw)", *(f"v({node})" for node in saves)]),
         option_line,
         f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
@@ -168,8 +219,60 @@ def hold(points, seconds):
 
 
 def powered(start):
-    """Rail points for the power-up: both rails rise from zero, the core rail to start."""
-    return [(0.0, 0.0), (RAIL_RISE, start), (POWER_UP, start)]
+    """Rail points for the power-up: the core rail at start while VDDIO ramps from zero."""
+    return [(0.0, start), (POWER_UP, start)]
+
+
+class Timeline:
+    """VCORE and VDDIO as two lists of (time, volts) that advance together from the power-up."""
+
+    def __init__(self, start, vdd):
+        self.rail = powered(start)
+        self.io = [(0.0, 0.0), (IO_RAMP, vdd), (POWER_UP, vdd)]
+        self.start, self.vdd = start, vdd
+        self.marks = {}
+
+    @property
+    def now(self):
+        return self.rail[-1][0]
+
+    def rail_to(self, volts, slope=CORE.edge):
+        ramp(self.rail, volts, slope)
+        self.io.append((self.now, self.io[-1][1]))
+
+    def io_to(self, volts, slope=IO.edge):
+        ramp(self.io, volts, slope)
+        self.rail.append((self.io[-1][0], self.rail[-1][1]))
+
+    def io_in(self, volts, seconds):
+        self.io.append((self.now + seconds, volts))
+        self.rail.append((self.now + seconds, self.rail[-1][1]))
+
+    def wait(self, seconds):
+        self.io_in(self.io[-1][1], seconds)
+
+    def to(self, channel, volts, slope=None):
+        """Move the channel's rail to volts, at its edge slope unless given."""
+        move = self.io_to if channel is IO else self.rail_to
+        move(volts, channel.edge if slope is None else slope)
+
+    def level(self, channel):
+        return (self.io if channel is IO else self.rail)[-1][1]
+
+    def home(self, channel):
+        return self.vdd if channel is IO else self.start
+
+    def mark(self, name, start):
+        self.marks[name] = (start, self.now)
+
+
+class Trips(typing.NamedTuple):
+    """Falling and rising trips of the core rail and, where measured, of VDDIO, in volts at each rail."""
+
+    fall: float
+    rise: float = None
+    io_fall: float = None
+    io_rise: float = None
 
 
 def _good_at_start(plot, output="por_n"):
@@ -179,95 +282,156 @@ def _good_at_start(plot, output="por_n"):
         raise measure.MeasureError(f"{output} is still low {POWER_UP * 1e6:g} us after power-up, with the rail at its start value")
 
 
-def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False, force=PAD, slope=FAST_SLOPE):
-    """Falling and rising trips under a fast ramp, each off by the comparator's lag."""
-    start = setting.vcore
-    points = powered(start)
-    ramp(points, LOW_RAIL, slope)
-    turn = hold(points, 10e-6)[-1][0]
-    ramp(points, LOW_RAIL + 0.3, slope)
-    deck = attempts(code, points, points[-1][0], force_en=int(test_mode), force=force)
+def channel_trip(plot, channel, output, edge, start, lead=0.0):
+    """The channel's rail at which a VCORE-level output crosses half the core rail in the given edge."""
+    return measure.trip(plot["time"], plot[f"v({channel.rail})"], plot[f"v({output})"], edge, start, lead,
+                        plot["v(vcore)"])
+
+
+def io_trip(plot, output, edge, start, lead=0.0):
+    return channel_trip(plot, IO, output, edge, start, lead)
+
+
+def channels(io):
+    return (CORE, IO) if io else (CORE,)
+
+
+def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False, force=PAD, slope=FAST_SLOPE,
+            io=False, io_code=MID_CODE):
+    """Trips under a fast ramp through the span about each channel's trim law, each off by the comparator's
+    lag; VDDIO's too with io. slope is the core rail's bracket ramp."""
+    line = Timeline(setting.vcore, setting.vdd if vdd is None else vdd)
+    for channel, channel_code in zip(channels(io), (code, io_code)):
+        expected = channel.expected(channel_code)
+        ramp_slope = slope if channel is CORE else channel.fast
+        if expected + channel.span < line.level(channel):
+            line.to(channel, expected + channel.span)
+        begin = line.now
+        line.to(channel, max(channel.floor, expected - channel.span), ramp_slope)
+        line.wait(10e-6)
+        turn = line.now
+        line.to(channel, expected + channel.hysteresis + channel.span, ramp_slope)
+        line.to(channel, line.home(channel))
+        line.wait(RECOVER)
+        line.mark(f"{channel.prefix}fall", begin)
+        line.mark(f"{channel.prefix}rise", turn)
+    deck = attempts(code, line.rail, line.now, force_en=int(test_mode), force=force, supply=line.io, io_code=io_code)
     plot = run(setting, deck, f"bracket_code{code}", temp, vdd)
     _good_at_start(plot, output)
 
-    # read cmp_raw, since por_n releases some microseconds after the decision, many millivolts late on this ramp
-    time, rail, out = plot["time"], plot["v(vcore)"], plot["v(cmp_raw)"]
-    fall = measure.trip(time, rail, out, "fall", POWER_UP)
-    rise = measure.trip(time, rail, out, "rise", turn)
-    return fall, rise
+    # read the raw decisions, since por_n releases some microseconds after them, many millivolts late on these ramps
+    found = {}
+    for channel in channels(io):
+        for edge in ("fall", "rise"):
+            name = f"{channel.prefix}{edge}"
+            found[name] = channel_trip(plot, channel, channel.raw, edge, line.marks[name][0])
+    return Trips(**found)
+
+
+def windows(line, channel, fall, rise=None, measuring=None, lag=None):
+    """Slow ramps of the channel's rail through the trips expected from a bracket's fall and rise, each marked."""
+    past, ahead = channel.window
+    lag = channel.lag if lag is None else lag
+    measuring = channel.slow if measuring is None else measuring
+    line.to(channel, fall + lag + ahead)
+    begin = line.now
+    line.to(channel, fall + lag - past, measuring)
+    line.mark(f"{channel.prefix}fall", begin)
+    if rise is not None:
+        line.to(channel, rise - lag - ahead)
+        begin = line.now
+        line.to(channel, rise - lag + past, measuring)
+        line.mark(f"{channel.prefix}rise", begin)
+    line.to(channel, line.home(channel))
+    line.wait(RECOVER)
 
 
 def slow_run(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
-             saves=(), slope=FAST_SLOPE, measuring=SLOW_SLOPE):
-    """The slow-ramp run through the bracketed trips; returns the plot and the time the rail turns.
+             saves=(), slope=FAST_SLOPE, measuring=SLOW_SLOPE, lag=None, io=False, io_code=MID_CODE):
+    """The slow-ramp run through the bracketed trips; returns the plot and its timeline.
 
-    slope is the bracket's and measuring the slow ramp's; FORCE loaded as a tester's pin (50 pF on the
-    tap) needs slower ones.
+    The timeline's marks fall and rise (and io_fall and io_rise with io) give the start and end of each
+    measuring window. slope is the core rail's bracket ramp and measuring its slow ramp, and lag the
+    bracket's lag at that slope; FORCE loaded as a tester's pin (50 pF on the tap) needs slower ones.
     """
-    fall, rise = bracket(setting, code, temp, vdd, output, test_mode, force, slope)
-    near, far = WINDOW
-    points = powered(setting.vcore)
-    ramp(points, fall + far, FAST_SLOPE)
-    ramp(points, fall - near, measuring)
-    turn = points[-1][0]
-    if rising:
-        ramp(points, rise - far, FAST_SLOPE)
-        ramp(points, rise + near, measuring)
-    deck = attempts(code, points, points[-1][0], force_en=int(test_mode), force=force, saves=saves)
+    found = bracket(setting, code, temp, vdd, output, test_mode, force, slope, io, io_code)
+    line = Timeline(setting.vcore, setting.vdd if vdd is None else vdd)
+    windows(line, CORE, found.fall, found.rise if rising else None, measuring, lag)
+    if io:
+        windows(line, IO, found.io_fall, found.io_rise if rising else None)
+    deck = attempts(code, line.rail, line.now, force_en=int(test_mode), force=force, saves=saves, supply=line.io,
+                    io_code=io_code)
     plot = run(setting, deck, f"trip_code{code}", temp, vdd)
     _good_at_start(plot, output)
-    return plot, turn
+    return plot, line
 
 
 def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
-          slope=FAST_SLOPE):
-    """Falling (and rising) trip in volts, bracketed and then measured under a slow ramp."""
-    plot, turn = slow_run(setting, code, temp, vdd, rising, output, test_mode, force, slope=slope)
-    time, rail, out = plot["time"], plot["v(vcore)"], plot[f"v({output})"]
-    measured_fall = measure.trip(time, rail, out, "fall", POWER_UP, LEAD)
-    if not rising:
-        return measured_fall, None
-    return measured_fall, measure.trip(time, rail, out, "rise", turn, LEAD)
+          slope=FAST_SLOPE, io=False):
+    """Trips in volts, bracketed and then measured under a slow ramp; the rising ones are None without rising."""
+    plot, line = slow_run(setting, code, temp, vdd, rising, output, test_mode, force, slope=slope, io=io)
+    measured = {}
+    for channel in channels(io):
+        for edge in ("fall", "rise") if rising else ("fall",):
+            name = f"{channel.prefix}{edge}"
+            measured[name] = channel_trip(plot, channel, output, edge, line.marks[name][0], LEAD)
+    return Trips(**measured)
 
 
-def edges(time, rail, output, start=0.0):
-    """Falling and rising edges of a rail-supplied output through half the rail, after start."""
+def edges(time, rail, output, start=0.0, end=None):
+    """Falling and rising edges of a rail-supplied output through half the rail, from start to end."""
     time = np.asarray(time, float)
-    high = (np.asarray(output, float) - 0.5 * np.asarray(rail, float))[time >= start] > 0
+    inside = (time >= start) & (time <= (time[-1] if end is None else end))
+    high = (np.asarray(output, float) - 0.5 * np.asarray(rail, float))[inside] > 0
     changes = high[1:] != high[:-1]
     return int(np.count_nonzero(changes & high[:-1])), int(np.count_nonzero(changes & high[1:]))
 
 
 def good_at(setting, code, volts, temp=None, vdd=None):
     """Whether por_n stays high with the rail brought down to volts and held there."""
-    points = powered(setting.vcore)
-    ramp(points, volts, FAST_SLOPE)
-    hold(points, 60e-6)
-    plot = run(setting, attempts(code, points, points[-1][0]), f"state_code{code}", temp, vdd)
+    line = Timeline(setting.vcore, setting.vdd if vdd is None else vdd)
+    line.rail_to(volts)
+    line.wait(60e-6)
+    plot = run(setting, attempts(code, line.rail, line.now, supply=line.io), f"state_code{code}", temp, vdd)
     _good_at_start(plot)
     return bool(plot["v(por_n)"][-1] > 0.5 * plot["v(vcore)"][-1])
 
 
-def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
-    """Reset delay with the rail 50 mV below its falling trip, after an edge from the start value.
+IO_BELOW = 0.150        # V, VDDIO under its falling trip in the VDDIO reset-delay step
 
-    Returns the falling trip, the delay, and the largest moves of vref within kick seconds after the
-    decision (cmp_raw falls) and after the release once the rail has returned to its start value.
+
+def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
+    """Reset delays with the rail 50 mV below its falling trip and VDDIO 150 mV below its own, each after
+    an edge from its start value.
+
+    Returns the trips, the two delays, and the largest moves of vref within kick seconds after the
+    core decision (cmp_raw falls) and after its release once the rail has returned to its start value.
     """
-    fall, _ = trips(setting, code, rising=False)
-    target = fall - below
-    points = powered(setting.vcore)
-    ramp(points, target, (setting.vcore - target) / edge)
-    back = hold(points, 20e-6)[-1][0]
-    ramp(points, setting.vcore, (setting.vcore - target) / edge)
-    hold(points, 20e-6)
-    plot = run(setting, attempts(code, points, points[-1][0], step="10n", saves=("xtop.vref",)), f"response_code{code}")
+    found = trips(setting, code, rising=False, io=True)
+    target, io_target = found.fall - below, found.io_fall - IO_BELOW
+    line = Timeline(setting.vcore, setting.vdd)
+    line.rail_to(target, (setting.vcore - target) / edge)
+    back = line.now + 20e-6
+    line.wait(20e-6)
+    line.rail_to(setting.vcore, (setting.vcore - target) / edge)
+    line.wait(30e-6)
+    io_began = line.now
+    line.io_to(io_target, (setting.vdd - io_target) / edge)
+    line.wait(20e-6)
+    line.io_to(setting.vdd, (setting.vdd - io_target) / edge)
+    line.wait(5e-6)
+    deck = attempts(code, line.rail, line.now, step="10n", saves=("xtop.vref",), supply=line.io)
+    plot = run(setting, deck, f"response_code{code}")
     _good_at_start(plot)
     time, rail, out, vref = plot["time"], plot["v(vcore)"], plot["v(por_n)"], plot["v(xtop.vref)"]
     began = measure.crossing(time, rail, target + 1e-4, "fall")
     low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", POWER_UP)
     decided = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "fall", POWER_UP)
     released = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "rise", back)
+    if measure.value_at(time, out - 0.5 * rail, io_began) < 0:
+        raise measure.MeasureError("por_n is still low when VDDIO steps down")
+    io_crossed = measure.crossing(time, plot["v(vddio)"], io_target + 1e-4, "fall", io_began)
+    io_low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", io_began)
 
     def moved(moment, sign):
         # from 1 us ahead of cmp_raw's edge, since out1 swings before it
@@ -276,7 +440,7 @@ def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
         change = vref[inside] - before
         return float(change.min() if sign < 0 else change.max())
 
-    return fall, max(low - began, 0.0), moved(decided, -1), moved(released, 1)
+    return found, max(low - began, 0.0), max(io_low - io_crossed, 0.0), moved(decided, -1), moved(released, 1)
 
 
 def command(name, measurement, errors=()):

@@ -176,3 +176,28 @@ def test_trip_reads_the_rail_ahead_of_the_edge():
     rail = np.where((time >= 4.9e-6) & (time < 5.2e-6), rail - 0.005, rail)  # the edge rings the rail
     assert measure.trip(time, rail, output, "fall") == pytest.approx(1.195 - 0.005, abs=2e-4)
     assert measure.trip(time, rail, output, "fall", lead=1e-6) == pytest.approx(1.196, abs=2e-5)
+
+
+def test_trip_of_another_rail_reads_that_rail():
+    time = np.linspace(0.0, 2e-3, 2001)
+    vddio = 3.3 - 400.0 * time                   # crosses 2.750 V at 1.375 ms
+    vcore = np.full_like(time, 1.2)
+    output = np.where(vddio > 2.750, vcore, 0.0)
+    fall = measure.trip(time, vddio, output, "fall", supply=vcore)
+    assert fall == pytest.approx(2.750, abs=5e-4)
+    # against half of VDDIO the output (0 or 1.2 V) is always low, so no falling edge is found
+    with pytest.raises(measure.MeasureError):
+        measure.trip(time, vddio, output, "fall")
+    rising = np.where(vddio[::-1] > 2.800, 1.2, 0.0)
+    assert measure.trip(time, vddio[::-1], rising, "rise", supply=vcore) == pytest.approx(2.800, abs=5e-4)
+
+
+def test_edges_counts_only_inside_the_window():
+    from ikat import monitor
+
+    time = np.arange(10.0)
+    rail = np.full(10, 1.2)
+    output = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0, 1.2, 1.2, 1.2])
+    assert monitor.edges(time, rail, output, end=4.0) == (1, 1)
+    assert monitor.edges(time, rail, output, start=4.0, end=6.0) == (1, 0)
+    assert monitor.edges(time, rail, output, start=7.0) == (0, 0)
