@@ -5,13 +5,15 @@
 vsup sup 0 pwl(0 0 10u {vdd} 400u {vdd} 900u 2.0 1400u {vdd} 1600u {vdd} {1600u + (vdd - 1.5)/330k} 1.5 1650u 1.5)
 rsup sup vddio 1
 csup vddio 0 100n
-x1 vddio 0 ib_ea ib_cmp ib_lvl ready ikat_bias
+x1 vddio 0 ib_ea ib_cmp ib_io ib_lvl ready ikat_bias
 
 * consumers, diode-connected pmos from vddio
 xlea pea pea vddio vddio sg13_hv_pmos w=4u l=4u
 vmea pea ib_ea 0
 xlcmp pcmp pcmp vddio vddio sg13_hv_pmos w=4u l=4u
 vmcmp pcmp ib_cmp 0
+xlio pio pio vddio vddio sg13_hv_pmos w=4u l=4u
+vmio pio ib_io 0
 xllvl plvl plvl vddio vddio sg13_hv_pmos w=1u l=4u
 vmlvl plvl ib_lvl 0
 
@@ -23,12 +25,13 @@ xrin rdn ready 0 0 sg13_hv_nmos w=0.5u l=0.5u
 vsup2 sup2 0 pwl(0 0 10u {vdd})
 rsup2 sup2 vddio2 1
 csup2 vddio2 0 100n
-x2 vddio2 0 d_ea d_cmp d_lvl ready2 ikat_bias
+x2 vddio2 0 d_ea d_cmp d_io d_lvl ready2 ikat_bias
 xrip2 rdn2 ready2 vddio2 vddio2 sg13_hv_pmos w=1u l=0.5u
 xrin2 rdn2 ready2 0 0 sg13_hv_nmos w=0.5u l=0.5u
 vdrv drv 0 pwl(0 1.5 100u 1.5 370u 2.8)
 vdea drv d_ea 0
 vdcmp drv d_cmp 0
+vdio drv d_io 0
 vdlvl drv d_lvl 0
 
 * tighter truncation-error control, because the lockout's regenerative edge stalls the default step control at some corners
@@ -38,31 +41,36 @@ vdlvl drv d_lvl 0
 set num_threads=1
 
 * the operating point is taken late in the transient, because a failed op falls back to vddio = 0
-save v(vddio) v(ready) v(x1.nz) v(x1.g) i(vmea) i(vmcmp) i(vmlvl) i(vsup) i(vdea) i(vdcmp) i(vdlvl)
+save v(vddio) v(ready) v(x1.nz) v(x1.g) i(vmea) i(vmcmp) i(vmio) i(vmlvl) i(vsup) i(vdea) i(vdcmp) i(vdio) i(vdlvl)
 tran 0.1u 1650u 0 0.4u
 
 * steady state at vdd, timer run
 meas tran ib_ea_a find i(vmea) at=390u
 meas tran ib_cmp_a find i(vmcmp) at=390u
+meas tran ib_io_a find i(vmio) at=390u
 meas tran ib_lvl_a find i(vmlvl) at=390u
 meas tran isup_a find i(vsup) at=390u
 let ib_ea_ua = ib_ea_a*1e6
 let ib_cmp_ua = ib_cmp_a*1e6
+let ib_io_ua = ib_io_a*1e6
 let ib_lvl_ua = ib_lvl_a*1e6
-let iddio_bias_ua = -isup_a*1e6 - ib_ea_ua - ib_cmp_ua - ib_lvl_ua
-print ib_ea_ua ib_cmp_ua ib_lvl_ua iddio_bias_ua
+let iddio_bias_ua = -isup_a*1e6 - ib_ea_ua - ib_cmp_ua - ib_io_ua - ib_lvl_ua
+print ib_ea_ua ib_cmp_ua ib_io_ua ib_lvl_ua iddio_bias_ua
 
 * output current change over 1.5 to 2.8 V of drain voltage
 meas tran dea_lo_a find i(vdea) at=100u
 meas tran dea_hi_a find i(vdea) at=390u
 meas tran dcmp_lo_a find i(vdcmp) at=100u
 meas tran dcmp_hi_a find i(vdcmp) at=390u
+meas tran dio_lo_a find i(vdio) at=100u
+meas tran dio_hi_a find i(vdio) at=390u
 meas tran dlvl_lo_a find i(vdlvl) at=100u
 meas tran dlvl_hi_a find i(vdlvl) at=390u
 let ib_ea_dv_pct = 100*abs(dea_hi_a/dea_lo_a - 1)
 let ib_cmp_dv_pct = 100*abs(dcmp_hi_a/dcmp_lo_a - 1)
+let ib_io_dv_pct = 100*abs(dio_hi_a/dio_lo_a - 1)
 let ib_lvl_dv_pct = 100*abs(dlvl_hi_a/dlvl_lo_a - 1)
-print ib_ea_dv_pct ib_cmp_dv_pct ib_lvl_dv_pct
+print ib_ea_dv_pct ib_cmp_dv_pct ib_io_dv_pct ib_lvl_dv_pct
 
 * start-up and settle timer
 let err = abs(i(vmea)/ib_ea_a - 1)

@@ -29,7 +29,16 @@ rin insrc inp 300k
 vrdy rdysrc 0 pwl(0 {vdd} 1090u {vdd} 1090.02u 0 1100u 0 1100.02u {vdd})
 rrdy rdysrc ready 1k
 
-xdut vddio 0 inp inn ready ib ok_hv cmp_hv ikat_comparator
+xdut vddio 0 inp inn ready ib 0 0 ok_hv cmp_hv ikat_comparator
+
+* VDDIO channel's instance, its Rh tap open, on its own copy of the inputs
+iibio ibio 0 {ibias}
+rrefio refsrc innio 270k
+crefio innio 0 5p
+rinio insrc inpio 505k
+xio vddio 0 inpio innio ready ibio 0 htapio okio_hv cmpio_hv ikat_comparator
+xmplio cmplio cmpio_hv vload vload sg13_hv_pmos w=2u l=0.5u
+xmnlio cmplio cmpio_hv 0 0 sg13_hv_nmos w=1u l=0.5u
 
 * next-stage gates, two inverters on ok_hv and one on cmp_hv as in ikat_levels
 xmpl1 okl1 ok_hv vload vload sg13_hv_pmos w=2u l=0.5u
@@ -39,7 +48,7 @@ xmnl2 okl2 ok_hv 0 0 sg13_hv_nmos w=0.5u l=0.5u
 xmpl3 cmpl cmp_hv vload vload sg13_hv_pmos w=2u l=0.5u
 xmnl3 cmpl cmp_hv 0 0 sg13_hv_nmos w=1u l=0.5u
 
-.save v(inp) v(inn) v(ok_hv) v(cmp_hv) v(vddio) i(vdd)
+.save v(inp) v(inn) v(ok_hv) v(cmp_hv) v(inpio) v(innio) v(cmpio_hv) v(vddio) i(vdd)
 
 * The falling decision stalled at fast_hot without a larger gmin and 1e12 Ohm from every node (10 pA at 1 V)
 .options gmin=1e-11 rshunt=1e12
@@ -65,11 +74,20 @@ let fall_mv = fall_diff*1e3
 let hysteresis_mv = rise_mv - fall_mv
 let hysteresis_rail_mv = hysteresis_mv/0.5556
 
-* average the supply current with the rail good and with it bad
+* measure the VDDIO channel's hysteresis under the same ramps
+let diffio = v(inpio) - v(innio)
+meas tran trise_io when v(cmpio_hv)=$&half rise=1 from=30u
+meas tran tfall_io when v(cmpio_hv)=$&half fall=1 from=760u
+meas tran rise_diff_io find diffio at=$&trise_io
+meas tran fall_diff_io find diffio at=$&tfall_io
+let hysteresis_io_mv = (rise_diff_io - fall_diff_io)*1e3
+let hysteresis_io_rail_mv = hysteresis_io_mv/0.2182
+
+* average the supply current with the rail good and with it bad, per instance
 meas tran idd_good avg i(vdd) from=15u to=20u
 meas tran idd_bad avg i(vdd) from=25u to=30u
-let iddio_good_ua = (-idd_good - ibias)*1e6
-let iddio_bad_ua = (-idd_bad - ibias)*1e6
+let iddio_good_ua = (-idd_good - 2*ibias)*1e6/2
+let iddio_bad_ua = (-idd_bad - 2*ibias)*1e6/2
 let iddio_cmp_ua = iddio_good_ua
 if iddio_bad_ua > iddio_good_ua
   let iddio_cmp_ua = iddio_bad_ua
@@ -89,6 +107,8 @@ echo "fall_mv = $&fall_mv"
 echo "rise_mv = $&rise_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "hysteresis_rail_mv = $&hysteresis_rail_mv"
+echo "hysteresis_io_mv = $&hysteresis_io_mv"
+echo "hysteresis_io_rail_mv = $&hysteresis_io_rail_mv"
 echo "delay_us = $&delay_us"
 echo "iddio_good_ua = $&iddio_good_ua"
 echo "iddio_bad_ua = $&iddio_bad_ua"

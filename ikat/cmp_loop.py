@@ -8,7 +8,8 @@ from . import loopgain
 CELL = "ikat_comparator"
 SPLIT = "ikat_comparator_split"
 FOLLOWER = "xmh"           # follower that forces vref across Rh
-TAP = "300k"               # divider tap impedance at inp
+# each channel's divider tap impedance at inp, and its Rh tap: the core's tied to vss, VDDIO's open
+CHANNELS = {"": ("300k", "0"), "io_": ("505k", "htap")}
 VREF = 0.600               # V, nominal
 OFFSET = 0.030             # V, inp from vref, far from either threshold
 SWITCH = 300e-6            # s, inp crosses vref in the settling run
@@ -54,8 +55,9 @@ def worst_margin(figures):
     return min(margins)
 
 
-def circuit(level):
-    """The comparator in the monitor's bias with inp at level, as a function of the supply's value."""
+def circuit(level, channel=""):
+    """The comparator of a channel in the monitor's bias with inp at level, as a function of the supply's value."""
+    tap, htap = CHANNELS[channel]
     def lines(supply):
         return "\n".join([
             "* supply, 100 nF of board decoupling behind 1 Ohm",
@@ -63,15 +65,15 @@ def circuit(level):
             "rdd vddio_src vddio 1",
             "cdd vddio 0 100n",
             "* bias and reference, as in the monitor",
-            "xbias vddio 0 ib_ea ib_cmp ib_lvl ready ikat_bias",
+            "xbias vddio 0 ib_ea ib_cmp ib_io ib_lvl ready ikat_bias",
             "xloadlvl ib_lvl ib_lvl vddio vddio sg13_hv_pmos w=2u l=8u",
             "xcore vddio 0 vbg va vb vref ikat_bgcore",
             "xea vddio 0 va vb vbg ib_ea ikat_ea",
             "* inp away from vref, through the tap impedance",
             f"vinp inp_src 0 {level}",
-            f"rtap inp_src inp {TAP}",
+            f"rtap inp_src inp {tap}",
             "* comparator, probe between the amplifier output and the follower gate",
-            f"xcmp vddio 0 inp vref ready ib_cmp ok_hv cmp_hv loop_drive loop_gate {SPLIT}",
+            f"xcmp vddio 0 inp vref ready ib_cmp 0 {htap} ok_hv cmp_hv loop_drive loop_gate {SPLIT}",
             "* next-stage gates, two inverters on ok_hv and one on cmp_hv",
             "xmpl1 okl1 ok_hv vddio vddio sg13_hv_pmos w=2u l=0.5u",
             "xmnl1 okl1 ok_hv 0 0 sg13_hv_nmos w=1u l=0.5u",
@@ -90,20 +92,34 @@ def measurement(setting):
     top = f"xcmp.{source.lower()}"
     print(f"cmp_loop: cut the gate of {FOLLOWER} from {drive}; its source {source} is the top of Rh", flush=True)
 
+    figures = {}
+    for channel in CHANNELS:
+        figures.update(channel_margins(setting, channel, copy, top, source))
+    figures["phase_margin_deg"] = worst_margin({name: value for name, value in figures.items()
+                                                if not name.startswith("io_")})
+    figures["io_phase_margin_deg"] = worst_margin({name[3:]: value for name, value in figures.items()
+                                                   if name.startswith("io_")})
+    return figures
+
+
+def channel_margins(setting, channel, copy, top, source):
+    """Phase margins of one channel's replica loop, hysteresis on and off."""
+    label = "core rail" if not channel else "VDDIO"
+
     # settle with the rail good, then bad
     step = f"pwl(0 {STATES['off']} {SWITCH:.9g} {STATES['off']} {SWITCH + 1e-6:.9g} {STATES['on']})"
-    plot = loopgain.settle(setting, circuit(step), "cmp_loop", PROBE, includes=[copy])
+    plot = loopgain.settle(setting, circuit(step, channel), f"cmp_loop_{channel}settle", PROBE, includes=[copy])
     moments = {"off": SWITCH, "on": None}
 
     figures = {}
     for state, level in STATES.items():
         loopgain.steady(plot, ("vref", top, "cmp_hv", "ib_cmp"), moments[state])
         nodes = loopgain.final_state(plot, moments[state])
-        values, frequency, loop = loopgain.tian(setting, circuit(level), nodes, f"cmp_loop_{state}",
+        values, frequency, loop = loopgain.tian(setting, circuit(level, channel), nodes, f"cmp_loop_{channel}{state}",
                                                 ("vref", top, "cmp_hv"), PROBE,
                                                 includes=[copy], start=0.1)
         good = values["cmp_hv"] > 0.5 * setting.vdd
-        print(f"cmp_loop: hysteresis {state}, vref = {values['vref']:.6f} V, "
+        print(f"cmp_loop: {label}, hysteresis {state}, vref = {values['vref']:.6f} V, "
               f"{source} - vref = {1e3 * (values[top] - values['vref']):.3f} mV, cmp_hv {'high' if good else 'low'}",
               flush=True)
         if good != (state == "off"):
@@ -116,12 +132,11 @@ def measurement(setting):
         except loopgain.LowGain as error:
             if state == "on":
                 raise
-            print(f"cmp_loop: hysteresis off, {error}", flush=True)
+            print(f"cmp_loop: {label}, hysteresis off, {error}", flush=True)
             continue
-        figures[f"phase_margin_{state}_deg"] = margin["phase_margin_deg"]
-        figures[f"unity_{state}_mhz"] = margin["unity_hz"] / 1e6
-        figures[f"gain_{state}_db"] = margin["dc_gain_db"]
-    figures["phase_margin_deg"] = worst_margin(figures)
+        figures[f"{channel}phase_margin_{state}_deg"] = margin["phase_margin_deg"]
+        figures[f"{channel}unity_{state}_mhz"] = margin["unity_hz"] / 1e6
+        figures[f"{channel}gain_{state}_db"] = margin["dc_gain_db"]
     return figures
 
 

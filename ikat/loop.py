@@ -15,7 +15,7 @@ def circuit(supply):
         "rdd vddio_src vddio 1",
         "cdd vddio 0 100n",
         "* bias, with the comparator and level-shifter taps loaded as in the monitor",
-        "xbias vddio 0 ib_ea ib_cmp ib_lvl ready ikat_bias",
+        "xbias vddio 0 ib_ea ib_cmp ib_io ib_lvl ready ikat_bias",
         "xloadcmp ib_cmp ib_cmp vddio vddio sg13_hv_pmos w=2u l=8u",
         "xloadlvl ib_lvl ib_lvl vddio vddio sg13_hv_pmos w=2u l=8u",
         "xloadready 0 ready 0 0 sg13_hv_nmos w=1u l=0.45u",
