@@ -15,7 +15,9 @@ STEPS = (10e-3, 8e-3, 7e-3, 6.5e-3, 6e-3, 5.5e-3, 5e-3, 4.5e-3, 4e-3, 3.5e-3, 3e
 STEP_HOLD = 50e-6      # s, each step of the staircase
 SETTLE_WINDOW = 20e-6  # s, drift of each margin is taken over this time before a sample
 LONGEST_STEP = 1e-6    # s, largest time step of the first attempt at the states run
-STATES = ("idle", "balanced")
+LOW_IO = 2.70          # V, VDDIO of the low_io state, under VDDIO's falling trip
+LOW_IO_HOLD = 60e-6    # s, VDDIO held there before the sample
+STATES = ("idle", "balanced", "low_io")
 TOP_CELL = "ikat_top"
 TABLE = "margins.csv"
 
@@ -35,6 +37,7 @@ PASSIVES = ("rppd", "rhigh", "rsil", "rparasitic", "cap_cmim", "cparasitic")
 # Devices meant to sit outside saturation, by path inside ikat_top, with the states that each entry covers.
 # A pattern that matches nothing is an error, so a renamed device can't leave a stale entry behind.
 BOTH = STATES
+IDLE = ("idle", "low_io")
 EXEMPT = (
     # bandgap start-up latch
     ("xcore.xmsense", BOTH, "start-up latch, holds kick low as a closed switch with no current"),
@@ -62,17 +65,19 @@ EXEMPT = (
     ("xbias.xr[pn][12]", BOTH, "ready gate, logic"),
 
     # comparator: the decision, its switch and its buffers
-    ("xcmp.xmp2", ("idle",), "first stage output out1, driven to a rail while the rail is good"),
-    ("xcmp.xmn2", ("idle",), "first stage output out1, driven to a rail while the rail is good"),
-    ("xcmp.xmpsec", BOTH, "second stage output out2, still at a rail a millivolt above the trip"),
-    ("xcmp.xmn6", BOTH, "second stage output out2, still at a rail a millivolt above the trip"),
-    ("xcmp.xmnhs", BOTH, "hysteresis copy, rests at vss while the switch is open"),
-    ("xcmp.xm[pn]sw[1-9]", BOTH, "switch gate NAND, logic, with a starved foot that carries no current once settled"),
-    ("xcmp.xmson", BOTH, "hysteresis switch"),
-    ("xcmp.xm[pn]i[1234]", BOTH, "buffer inverter, logic"),
-    ("xcmp.xm[pn]n[1-9]", BOTH, "ready gate, logic, with a starved foot that carries no current once settled"),
-    ("xcmp.xmnal", BOTH, "reference-alive detector sink, holds refdead at vss while vref is up"),
-    ("xcmp.xm[pn]ro", BOTH, "reference-alive inverter, logic"),
+    ("xcmp*.xmp2", IDLE, "first stage output out1, driven to a rail while the rail is good"),
+    ("xcmp*.xmn2", IDLE, "first stage output out1, driven to a rail while the rail is good"),
+    ("xcmpio.xm[pn]2", ("balanced",), "VDDIO comparator's out1, at a rail while the core rail is balanced"),
+    ("xcmp*.xmpsec", BOTH, "second stage output out2, still at a rail a millivolt above the trip"),
+    ("xcmp*.xmn6", BOTH, "second stage output out2, still at a rail a millivolt above the trip"),
+    ("xcmp*.xmnhs", BOTH, "hysteresis copy, rests at vss while the switch is open"),
+    ("xcmp*.xm[pn]sw[1-9]", BOTH, "switch gate NAND, logic, with a starved foot that carries no current once settled"),
+    ("xcmp*.xmson", BOTH, "hysteresis switch"),
+    ("xcmp*.xm[pn]i[1234]", BOTH, "buffer inverter, logic"),
+    ("xcmp*.xm[pn]n[1-9]", BOTH, "ready gate, logic, with a starved foot that carries no current once settled"),
+    ("xcmp*.xmnt", BOTH, "test-mode bypass of the slow release, off in normal mode"),
+    ("xcmp*.xmnal", BOTH, "reference-alive detector sink, holds refdead at vss while vref is up"),
+    ("xcmp*.xm[pn]ro", BOTH, "reference-alive inverter, logic"),
 
     # error amplifier start-up aid
     ("xea.xsusense", BOTH, "start-up sense, closed switch once vbg is up"),
@@ -80,8 +85,8 @@ EXEMPT = (
     ("xea.xsusink", BOTH, "start-up sink, no current while its switch is off"),
 
     # level shifters
-    ("xlevels.xm[pn][abc][12]", BOTH, "level shifter inverter, logic"),
-    ("xlevels.xm[pn]c", BOTH, "por_n clamp inverter, logic"),
+    ("xlevels.xm[pn][abcd][12]*", BOTH, "level shifter gate, logic"),
+    ("xlevels.xm[pn]c*", BOTH, "por_n clamp gate, logic"),
     ("xlevels.xmclamp", BOTH, "por_n clamp, off while the rail is good"),
     ("xlevels.xmsrc", BOTH, "force_en shifter source, pulled to VDDIO with no load while force_en is low"),
     ("xlevels.xmen", BOTH, "force_en shifter input switch, off in normal mode"),
@@ -93,6 +98,8 @@ EXEMPT = (
     ("xdivider.xmforce", BOTH, "FORCE pass switch, off in normal mode"),
     ("xdivider.xmf[in]", BOTH, "force_hv inverter, logic"),
     ("xdivider.xmnormal", BOTH, "normal-mode pass switch from the tap to vsense, closed with no current"),
+    ("xiodiv.xm[pn]i[0-4]", BOTH, "trim bit inverter, logic"),
+    ("xiodiv.xms[0-4]_*", BOTH, "tap multiplexer switch"),
 )
 
 
@@ -399,10 +406,12 @@ def balanced_moment(plot, ends, idle_at=IDLE_AT, power_up=monitor.POWER_UP):
     return moment
 
 
-def analyse(plot, found, ends, temp, exempt=EXEMPT, idle_at=IDLE_AT, power_up=monitor.POWER_UP):
+def analyse(plot, found, ends, temp, exempt=EXEMPT, idle_at=IDLE_AT, power_up=monitor.POWER_UP, low_io_at=None):
     """Rows of (state, device path, margin), the moment of each state, the largest settling drift of a
     judged margin, and the (state, path) pairs of MOS conducting against their drawing."""
     moments = {"idle": idle_at, "balanced": balanced_moment(plot, ends, idle_at, power_up)}
+    if low_io_at is not None:
+        moments["low_io"] = low_io_at
     rows, drift, backwards = [], 0.0, set()
     for state, moment in moments.items():
         now, reversed_paths = margins_at(plot, found, moment, temp)
@@ -438,46 +447,59 @@ def figures(rows, found, drift, exempt=EXEMPT):
 
 # Testbench
 
-def state_points(setting, fall):
-    """Rail points and the end of each step: power-up, idle at the corner's value, then a staircase down to the trip.
+def state_points(setting):
+    """A bracket, idle at the corner's value, a staircase down to the trip, then VDDIO lowered to LOW_IO with the
+    rail back at its start value, as one timeline.
 
-    The trip comes from a fast ramp, which the comparator follows with a lag of some millivolts, so the rail
-    steps down towards it and the balanced state is taken at the end of the lowest step that still reads good.
+    The bracket follows the comparator with a lag of some millivolts, so the rail steps down towards its
+    reading and the balanced state is taken at the end of the lowest step that still reads good. Returns
+    the timeline, the bracket's shift, the staircase's ends, and the moments at which the monitor is
+    good again after the bracket, of the idle state and of the low_io state.
     """
-    points = monitor.powered(setting.vcore)
-    monitor.hold(points, IDLE_AT - points[-1][0])
+    line = monitor.Timeline(setting.vcore, setting.vdd)
+    monitor.bracket_schedule(line, monitor.MID_CODE)
+    shift = monitor.bracket_shifts(line, monitor.MID_CODE)["fall"]
+    good_from = line.now + SETTLE_WINDOW
+    line.wait(IDLE_AT - monitor.POWER_UP)
+    idle_at = line.now
     ends = []
     for above in STEPS:
-        monitor.ramp(points, fall + above, monitor.FAST_SLOPE)
-        monitor.hold(points, STEP_HOLD)
-        ends.append((above, points[-1][0]))
-    return points, ends
+        line.rail_to(shift.guess + above, monitor.FAST_SLOPE, shift.name)
+        line.wait(STEP_HOLD)
+        ends.append((above, line.now))
+
+    # VDDIO near its trip, the rail good
+    line.rail_to(setting.vcore, monitor.FAST_SLOPE)
+    line.wait(SETTLE_WINDOW)
+    line.io_in(LOW_IO, monitor.IO_RAMP)
+    line.wait(LOW_IO_HOLD)
+    return line, shift, ends, good_from, idle_at, line.now
 
 
-def bench(points, saves):
+def bench(line, saves):
     """States deck for each attempt.
 
     The first attempt takes a 1 us largest step in place of 2 us, because the slow flip of por_n during
     the step just under the trip stalled at 2 us. Later attempts are those of every whole-monitor run.
     """
     def body(attempt):
-        lines = monitor.fixture(monitor.MID_CODE, points, points[-1][0], attempt=attempt).split("\n")
+        lines = monitor.fixture(monitor.MID_CODE, line.rail, line.now, attempt=attempt, line=line,
+                                saves=saves).split("\n")
         if attempt == 0:
-            if not lines[-1].startswith(".tran "):
-                raise MarginError(f"the fixture ends in {lines[-1]!r}, not in .tran")
-            lines[-1] = f".tran 1u {points[-1][0]:.9g} 0 {LONGEST_STEP:.4g}"
-        return "\n".join(lines + saves)
+            found = [index for index, text in enumerate(lines) if text.startswith(".tran ")]
+            if len(found) != 1:
+                raise MarginError("the fixture holds no single .tran line")
+            lines[found[0]] = f".tran 1u {line.now:.9g} 0 {LONGEST_STEP:.4g}"
+        return "\n".join(lines)
     return body
 
 
 def measurement(setting):
-    fall, _ = monitor.bracket(setting, monitor.MID_CODE)
-    print(f"margins: falling trip {fall * 1e3:.2f} mV at code {monitor.MID_CODE} under the fast ramp", flush=True)
+    line, shift, ends, good_from, idle_at, low_io_at = state_points(setting)
 
     # find the devices
-    points, ends = state_points(setting, fall)
     schematics = {path.stem: path.read_text() for path in (simulate.ROOT / "spice").glob("ikat_*.spice")}
-    found = monitor_devices(setting.netlist.read_text(), simulate.TOP.read_text(), bench(points, [])(0),
+    found = monitor_devices(setting.netlist.read_text(), simulate.TOP.read_text(), bench(line, ())(0),
                             schematics=schematics)
     if ALIASES:
         print(f"margins: {len(ALIASES)} devices of extracted leaves named by their schematic twins", flush=True)
@@ -485,19 +507,25 @@ def measurement(setting):
     mos = sum(not device.npn for device in found)
     print(f"margins: {mos} MOS and {len(found) - mos} npn found in the netlist", flush=True)
 
-    # simulate both states
-    saves = [f".save {' '.join(device.vectors())}" for device in found]
+    # simulate the states
+    vectors = [vector for device in found for vector in device.vectors()]
     try:
-        plot = monitor.run(setting, bench(points, saves), "states")
-        rows, moments, drift, backwards = analyse(plot, found, ends, setting.temp)
+        plot, levels = monitor.session(setting, line, monitor.MID_CODE, "states", saves=vectors)
+        rows, moments, drift, backwards = analyse(plot, found, ends, setting.temp, idle_at=idle_at, power_up=good_from,
+                                                  low_io_at=low_io_at)
     except raw.RawError as error:
         raise MarginError(str(error)) from None
+    fall = levels[shift.name]
+    print(f"margins: falling trip {fall * 1e3:.2f} mV at code {monitor.MID_CODE} under the fast ramp", flush=True)
     held = measure.value_at(plot["time"], plot["v(vcore)"], moments["balanced"])
     print(f"margins: balanced with the rail held at {held * 1e3:.2f} mV", flush=True)
+    low_io = worst([row for row in rows if row[0] == "low_io"])[0]
+    print(f"margins: VDDIO at {LOW_IO:g} V, worst {low_io * 1e3:.1f} mV", flush=True)
 
     # report
     write_table(setting, fall, rows, backwards)
-    return {**figures(rows, found, drift), "trip_bracket_mv": fall * 1e3, "rail_balanced_mv": held * 1e3}
+    return {**figures(rows, found, drift), "worst_low_io_mv": low_io * 1e3, "trip_bracket_mv": fall * 1e3,
+            "rail_balanced_mv": held * 1e3}
 
 
 def write_table(setting, fall, rows, backwards, exempt=EXEMPT):

@@ -41,6 +41,7 @@ class Channel(typing.NamedTuple):
 # a bracket never takes VDDIO under the lockout's falling threshold (2.35 to 2.56 V over the corners).
 CORE = Channel("", "vcore", "cmp_raw", 1.080, 0.0065, 0.025, 0.060, 0.0055, 2e3, 10.0, 2e4, (0.003, 0.005), LOW_RAIL)
 IO = Channel("io_", "vddio", "cmp_io_raw", 2.750, 0.01375, 0.050, 0.140, 0.013, 5e3, 25.0, 5e4, (0.007, 0.012), 2.62)
+CHANNELS = (CORE, IO)
 FAST_SLOPE, SLOW_SLOPE = CORE.fast, CORE.slow
 
 # Each attempt at a run: options beside SHUNTS, and largest step. The npn13G2 units of the bias are
@@ -102,25 +103,43 @@ def code_pins(changes, prefix=CORE_PINS, edge=1e-6):
             if new != level:
                 points += [(moment, level), (moment + edge, new)]
                 level = new
+        # B-source pwl extrapolates its last segment, so end on a flat one
+        points.append((points[-1][0] + 1.0, level))
         pin = f"{prefix}{bit}"
         lines += [f"b{pin} {pin}_src 0 v=v(vddio_src)*pwl(time, {', '.join(f'{moment:.9g}, {value}' for moment, value in points)})",
                   f"r{pin} {pin}_src {pin} 1k"]
     return lines
 
 
-def supplies(rail, attempt, supply=None):
-    """VDDIO and VCORE through their source impedance; rail and supply are lists of (time, volts).
+def supplies(rail, attempt, supply=None, tone=None, line=None):
+    """VDDIO and VCORE through their source impedance; rail, supply and tone are lists of (time, volts).
 
     The core rail is up from the start. Without supply, VDDIO ramps to the corner's value in IO_RAMP. A
-    repeated attempt moves the VDDIO ramp a little.
+    tone is a source in series between the decoupled supply and the IP's VDDIO pin, so the pin sees it
+    whole. A line with shifts gives both rails, each its schedule plus its shift terms. A repeated
+    attempt moves the VDDIO ramp a little.
     """
+    if line is not None:
+        rail, supply = line.rail, line.io
     if supply is None:
         vddio = f"pwl(0 0 {IO_RAMP + 3e-6 * attempt:.9g} {{vdd}})"
     else:
         supply = [supply[0], (supply[1][0] + 3e-6 * attempt, supply[1][1]), *supply[2:]]
         vddio = f"pwl({pwl(supply)})"
-    return [f"vdd vddio_src 0 {vddio}", "rdd vddio_src vddio 1", "cdd vddio 0 100n",
-            f"vcore vcore_src 0 pwl({pwl(rail)})", "rcore vcore_src vcore 10"]
+    if line is not None and line.shifts():
+        lines = [f"vdd vddio_base 0 {vddio}", f"vcore vcore_base 0 pwl({pwl(rail)})"]
+        for prefix, node in ((IO.prefix, "vddio"), (CORE.prefix, "vcore")):
+            terms = _weighted(line, prefix)
+            lines.append(f"b{node}_shift {node}_src {node}_base v={terms}" if terms
+                         else f"v{node}_shift {node}_src {node}_base 0")
+        lines += [f"vshift_{shift.name} shift_{shift.name} 0 dc 0" for shift in line.shifts()]
+    else:
+        lines = [f"vdd vddio_src 0 {vddio}", f"vcore vcore_src 0 pwl({pwl(rail)})"]
+    decoupled = "vddio" if tone is None else "vddio_board"
+    lines += [f"rdd vddio_src {decoupled} 1", f"cdd {decoupled} 0 100n"]
+    if tone is not None:
+        lines.append(f"vtone vddio {decoupled} pwl({pwl(tone)})")
+    return lines + ["rcore vcore_src vcore 10"]
 
 
 def trim_pins(code, prefix=CORE_PINS):
@@ -154,17 +173,18 @@ def loads():
 
 
 def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), changes=None,
-            io_code=MID_CODE, io_changes=None):
+            io_code=MID_CODE, io_changes=None, tone=None, longest=None, line=None):
     """The monitor with its supplies, pins and next-stage loads; rail and supply are lists of (time, volts).
 
     changes and io_changes are the (time, code) lists of each channel's trim pins where they move. A
     repeated attempt moves the VDDIO ramp a little and takes the next entry of ATTEMPTS, since ngspice
     can stall on an event that other integration settings pass.
     """
-    option_line, longest = options(attempt)
+    option_line, attempt_longest = options(attempt)
+    longest = attempt_longest if longest is None else max(longest, attempt_longest)
     lines = [
         "* supplies through their source impedance, VDDIO ramped from zero after an operating point at zero",
-        *supplies(rail, attempt, supply),
+        *supplies(rail, attempt, supply, tone, line),
         "* trim pins",
         *pins(code, changes),
         *pins(io_code, io_changes, IO_PINS),
@@ -175,11 +195,21 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, forc
         TOP,
         "* core-logic loads, sg13g2_inv_1 sized",
         *loads(),
-        " ".join([".save v(vcore) v(vddio) v(por_n) v(cmp_raw) v(cmp_io_raw)", *(f"v({node})" for node in saves)]),
         option_line,
         f".tran {step} {end:.9g} 0 {longest:.4g}",
     ]
+    vectors = ["v(vcore)", "v(vddio)", "v(por_n)", "v(cmp_raw)", "v(cmp_io_raw)",
+               *(node if node.startswith("@") else f"v({node})" for node in saves)]
+    if line is not None and line.shifts():
+        vectors += [f"v(shift_{shift.name})" for shift in line.shifts()]
+        lines += [*save_lines(vectors), *session_control(line)]
+    else:
+        lines[-2:-2] = save_lines(vectors)
     return "\n".join(lines)
+
+
+def save_lines(vectors, width=40):
+    return [" ".join([".save", *vectors[index:index + width]]) for index in range(0, len(vectors), width)]
 
 
 def attempts(code, rail, end, **settings):
@@ -223,38 +253,69 @@ def powered(start):
     return [(0.0, start), (POWER_UP, start)]
 
 
+class Shift(typing.NamedTuple):
+    """A level found while the run goes on: the rail at which output crosses half the core rail in edge,
+    after start and lead seconds ahead of the crossing, less the guess that the schedule was written for."""
+
+    name: str
+    channel: Channel
+    output: str
+    edge: str
+    start: float
+    guess: float
+    lead: float = 0.0
+
+
 class Timeline:
-    """VCORE and VDDIO as two lists of (time, volts) that advance together from the power-up."""
+    """VCORE and VDDIO as two lists of (time, volts) that advance together from the power-up.
+
+    A move may name a shift: its level is then the schedule's level plus a value that the run itself
+    measures at a checkpoint ahead of it (one ngspice run with stops, see session_control), so that a
+    bracket and the slow ramps about its trips share one power-up.
+    """
 
     def __init__(self, start, vdd):
         self.rail = powered(start)
         self.io = [(0.0, 0.0), (IO_RAMP, vdd), (POWER_UP, vdd)]
         self.start, self.vdd = start, vdd
         self.marks = {}
+        self.weights = {CORE.prefix: {}, IO.prefix: {}}
+        self.active = {CORE.prefix: None, IO.prefix: None}
+        self.checkpoints = []
 
     @property
     def now(self):
         return self.rail[-1][0]
 
-    def rail_to(self, volts, slope=CORE.edge):
-        ramp(self.rail, volts, slope)
-        self.io.append((self.now, self.io[-1][1]))
+    def _add(self, prefix, moment, volts):
+        (self.io if prefix == IO.prefix else self.rail).append((moment, volts))
+        for name, points in self.weights[prefix].items():
+            points.append((moment, 1.0 if self.active[prefix] == name else 0.0))
 
-    def io_to(self, volts, slope=IO.edge):
-        ramp(self.io, volts, slope)
-        self.rail.append((self.io[-1][0], self.rail[-1][1]))
+    def _move(self, prefix, moment, volts, shift):
+        other = CORE.prefix if prefix == IO.prefix else IO.prefix
+        if shift is not None and shift not in self.weights[prefix]:
+            raise ValueError(f"shift {shift} is not measured at a checkpoint ahead of its use")
+        self.active[prefix] = shift
+        self._add(prefix, moment, volts)
+        self._add(other, moment, self.level(IO if other == IO.prefix else CORE))
 
-    def io_in(self, volts, seconds):
-        self.io.append((self.now + seconds, volts))
-        self.rail.append((self.now + seconds, self.rail[-1][1]))
+    def rail_to(self, volts, slope=CORE.edge, shift=None):
+        self._move(CORE.prefix, self.now + abs(volts - self.rail[-1][1]) / slope, volts, shift)
+
+    def io_to(self, volts, slope=IO.edge, shift=None):
+        self._move(IO.prefix, self.now + abs(volts - self.io[-1][1]) / slope, volts, shift)
+
+    def io_in(self, volts, seconds, shift=None):
+        self._move(IO.prefix, self.now + seconds, volts, shift)
 
     def wait(self, seconds):
-        self.io_in(self.io[-1][1], seconds)
+        self.io_in(self.io[-1][1], seconds, self.active[IO.prefix])
 
-    def to(self, channel, volts, slope=None):
+    def to(self, channel, volts, slope=None, shift=None):
         """Move the channel's rail to volts, at its edge slope unless given."""
         move = self.io_to if channel is IO else self.rail_to
-        move(volts, channel.edge if slope is None else slope)
+        move(volts, channel.edge if slope is None else slope, shift)
 
     def level(self, channel):
         return (self.io if channel is IO else self.rail)[-1][1]
@@ -264,6 +325,63 @@ class Timeline:
 
     def mark(self, name, start):
         self.marks[name] = (start, self.now)
+
+    def checkpoint(self, *shifts):
+        """Measure shifts here, from what the run has simulated so far, for the moves after it."""
+        for shift in shifts:
+            if any(shift.name in names for names in self.weights.values()):
+                raise ValueError(f"shift {shift.name} is measured twice")
+            self.weights[shift.channel.prefix][shift.name] = [(0.0, 0.0), (self.now, 0.0)]
+        self.checkpoints.append((self.now, shifts))
+
+    def shifts(self):
+        return [shift for _, shifts in self.checkpoints for shift in shifts]
+
+
+def _weighted(line, prefix):
+    """Terms of a rail's shift source: each shift's value times its weight over time."""
+    return " + ".join(f"v(shift_{name})*pwl(time, {', '.join(f'{moment:.9g}, {weight:g}' for moment, weight in points)}, "
+                      f"{points[-1][0] + 1.0:.9g}, {points[-1][1]:g})"
+                      for name, points in line.weights[prefix].items())
+
+
+def session_control(line):
+    """The .control section: run to each checkpoint, measure its shifts from the plot so far, set them, go on."""
+    lines = [".control"]
+    for index, (moment, shifts) in enumerate(line.checkpoints):
+        lines += [f"stop when time > {moment:.9g}", "run" if index == 0 else "resume"]
+        for shift in shifts:
+            rail = shift.channel.rail
+            lines += [f"let d_{shift.name} = v({shift.output}) - 0.5*v(vcore)",
+                      f"meas tran t_{shift.name} when d_{shift.name}=0 {shift.edge}=1 from={shift.start:.9g}",
+                      f"let at_{shift.name} = t_{shift.name} - {shift.lead:g}",
+                      f"meas tran m_{shift.name} find v({rail}) at=$&at_{shift.name}",
+                      f"let s_{shift.name} = m_{shift.name} - {shift.guess:.9g}",
+                      f"alter vshift_{shift.name} dc = $&s_{shift.name}",
+                      f"echo \"shift {shift.name} = $&s_{shift.name}\"",
+                      f"unlet d_{shift.name} t_{shift.name} at_{shift.name} m_{shift.name} s_{shift.name}"]
+        lines.append("delete all")
+    # write every saved vector, and nothing that the checkpoints computed
+    lines += ["run" if not line.checkpoints else "resume", "write {rawfile}", ".endc"]
+    return lines
+
+
+def check_shifts(plot, line, tolerance=1e-3):
+    """Each shift as the run set it, against the same crossing read from the run's own plot.
+
+    ngspice's meas and this reading differ by about 0.1 mV on a bracket's fast ramp. A shift only places
+    a window, whose measured trip must then lie inside it, so the tolerance is a millivolt.
+    """
+    found = {}
+    for shift in line.shifts():
+        expected = measure.trip(plot["time"], plot[f"v({shift.channel.rail})"], plot[f"v({shift.output})"], shift.edge,
+                                shift.start, shift.lead, plot["v(vcore)"]) - shift.guess
+        applied = float(plot[f"v(shift_{shift.name})"][-1])
+        if abs(applied - expected) > tolerance:
+            raise measure.MeasureError(f"shift {shift.name} was set to {applied * 1e3:.3f} mV, but the plot gives "
+                                       f"{expected * 1e3:.3f} mV")
+        found[shift.name] = expected + shift.guess
+    return found
 
 
 class Trips(typing.NamedTuple):
@@ -293,15 +411,14 @@ def io_trip(plot, output, edge, start, lead=0.0):
 
 
 def channels(io):
-    return (CORE, IO) if io else (CORE,)
+    return CHANNELS if io else (CORE,)
 
 
-def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False, force=PAD, slope=FAST_SLOPE,
-            io=False, io_code=MID_CODE):
-    """Trips under a fast ramp through the span about each channel's trim law, each off by the comparator's
-    lag; VDDIO's too with io. slope is the core rail's bracket ramp."""
-    line = Timeline(setting.vcore, setting.vdd if vdd is None else vdd)
+def bracket_schedule(line, code, slope=FAST_SLOPE, io=False, io_code=MID_CODE, core=True):
+    """Fast ramps through the span about each channel's trim law, marked fall and rise (io_fall, io_rise)."""
     for channel, channel_code in zip(channels(io), (code, io_code)):
+        if channel is CORE and not core:
+            continue
         expected = channel.expected(channel_code)
         ramp_slope = slope if channel is CORE else channel.fast
         if expected + channel.span < line.level(channel):
@@ -315,11 +432,36 @@ def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False,
         line.wait(RECOVER)
         line.mark(f"{channel.prefix}fall", begin)
         line.mark(f"{channel.prefix}rise", turn)
+
+
+def bracket_shifts(line, code, io=False, io_code=MID_CODE, core=True):
+    """Checkpoint at the end of a bracket: the raw decisions' trips, each less the trim law's trip off by the lag.
+
+    The bracket reads the raw decisions, since por_n releases some microseconds after them, many
+    millivolts late on these ramps.
+    """
+    shifts = []
+    for channel, channel_code in zip(channels(io), (code, io_code)):
+        if channel is CORE and not core:
+            continue
+        expected = channel.expected(channel_code)
+        for edge, guess in (("fall", expected - channel.lag), ("rise", expected + channel.hysteresis + channel.lag)):
+            name = f"{channel.prefix}{edge}"
+            shifts.append(Shift(f"b_{name}", channel, channel.raw, edge, line.marks[name][0], guess))
+    line.checkpoint(*shifts)
+    line.marks = {f"bracket_{name}": mark for name, mark in line.marks.items()}
+    return {shift.name[2:]: shift for shift in shifts}
+
+
+def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False, force=PAD, slope=FAST_SLOPE,
+            io=False, io_code=MID_CODE):
+    """Trips under a fast ramp through the span about each channel's trim law, each off by the comparator's
+    lag; VDDIO's too with io. slope is the core rail's bracket ramp."""
+    line = Timeline(setting.vcore, setting.vdd if vdd is None else vdd)
+    bracket_schedule(line, code, slope, io, io_code)
     deck = attempts(code, line.rail, line.now, force_en=int(test_mode), force=force, supply=line.io, io_code=io_code)
     plot = run(setting, deck, f"bracket_code{code}", temp, vdd)
     _good_at_start(plot, output)
-
-    # read the raw decisions, since por_n releases some microseconds after them, many millivolts late on these ramps
     found = {}
     for channel in channels(io):
         for edge in ("fall", "rise"):
@@ -328,54 +470,77 @@ def bracket(setting, code, temp=None, vdd=None, output="por_n", test_mode=False,
     return Trips(**found)
 
 
-def windows(line, channel, fall, rise=None, measuring=None, lag=None):
-    """Slow ramps of the channel's rail through the trips expected from a bracket's fall and rise, each marked."""
+def windows(line, channel, fall, rise=None, measuring=None, lag=None, shifts=(None, None)):
+    """Slow ramps of the channel's rail through the trips expected from a bracket's fall and rise, each marked.
+
+    shifts name the checkpoint values added to the fall and rise windows' levels.
+    """
     past, ahead = channel.window
     lag = channel.lag if lag is None else lag
     measuring = channel.slow if measuring is None else measuring
-    line.to(channel, fall + lag + ahead)
+    line.to(channel, fall + lag + ahead, shift=shifts[0])
     begin = line.now
-    line.to(channel, fall + lag - past, measuring)
+    line.to(channel, fall + lag - past, measuring, shift=shifts[0])
     line.mark(f"{channel.prefix}fall", begin)
     if rise is not None:
-        line.to(channel, rise - lag - ahead)
+        line.to(channel, rise - lag - ahead, shift=shifts[1])
         begin = line.now
-        line.to(channel, rise - lag + past, measuring)
+        line.to(channel, rise - lag + past, measuring, shift=shifts[1])
         line.mark(f"{channel.prefix}rise", begin)
     line.to(channel, line.home(channel))
     line.wait(RECOVER)
 
 
+def session(setting, line, code, name, temp=None, vdd=None, output="por_n", **settings):
+    """Run a timeline with checkpoints as one simulation; returns the plot and each shift's measured level."""
+    deck = lambda attempt: fixture(code, line.rail, line.now, attempt=attempt, line=line, **settings)
+    plot = run(setting, deck, name, temp, vdd)
+    _good_at_start(plot, output)
+    return plot, check_shifts(plot, line)
+
+
 def slow_run(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
              saves=(), slope=FAST_SLOPE, measuring=SLOW_SLOPE, lag=None, io=False, io_code=MID_CODE):
-    """The slow-ramp run through the bracketed trips; returns the plot and its timeline.
+    """The bracket and the slow ramps through its trips in one run; returns the plot and its timeline.
 
     The timeline's marks fall and rise (and io_fall and io_rise with io) give the start and end of each
     measuring window. slope is the core rail's bracket ramp and measuring its slow ramp, and lag the
     bracket's lag at that slope; FORCE loaded as a tester's pin (50 pF on the tap) needs slower ones.
     """
-    found = bracket(setting, code, temp, vdd, output, test_mode, force, slope, io, io_code)
     line = Timeline(setting.vcore, setting.vdd if vdd is None else vdd)
-    windows(line, CORE, found.fall, found.rise if rising else None, measuring, lag)
-    if io:
-        windows(line, IO, found.io_fall, found.io_rise if rising else None)
-    deck = attempts(code, line.rail, line.now, force_en=int(test_mode), force=force, saves=saves, supply=line.io,
-                    io_code=io_code)
-    plot = run(setting, deck, f"trip_code{code}", temp, vdd)
-    _good_at_start(plot, output)
+    bracket_schedule(line, code, slope, io, io_code)
+    shifts = bracket_shifts(line, code, io, io_code)
+    for channel in channels(io):
+        fall, rise = shifts[f"{channel.prefix}fall"], shifts[f"{channel.prefix}rise"]
+        windows(line, channel, fall.guess, rise.guess if rising else None, measuring if channel is CORE else None,
+                lag if channel is CORE else None, (fall.name, rise.name))
+    plot, _ = session(setting, line, code, f"trip_code{code}", temp, vdd, output, force_en=int(test_mode),
+                      force=force, saves=saves, io_code=io_code)
     return plot, line
 
 
 def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_mode=False, force=PAD,
-          slope=FAST_SLOPE, io=False):
+          slope=FAST_SLOPE, io=False, io_code=MID_CODE):
     """Trips in volts, bracketed and then measured under a slow ramp; the rising ones are None without rising."""
-    plot, line = slow_run(setting, code, temp, vdd, rising, output, test_mode, force, slope=slope, io=io)
+    plot, line = slow_run(setting, code, temp, vdd, rising, output, test_mode, force, slope=slope, io=io,
+                          io_code=io_code)
     measured = {}
     for channel in channels(io):
         for edge in ("fall", "rise") if rising else ("fall",):
             name = f"{channel.prefix}{edge}"
-            measured[name] = channel_trip(plot, channel, output, edge, line.marks[name][0], LEAD)
+            measured[name] = windowed_trip(plot, channel, output, edge, line.marks[name])
     return Trips(**measured)
+
+
+def windowed_trip(plot, channel, output, edge, mark, lead=LEAD):
+    """The channel's trip read on output in a measuring window, which must lie inside the window's ramp."""
+    found = channel_trip(plot, channel, output, edge, mark[0], lead)
+    time, rail = plot["time"], plot[f"v({channel.rail})"]
+    ends = sorted(measure.value_at(time, rail, moment) for moment in mark)
+    if not ends[0] <= found <= ends[1]:
+        raise measure.MeasureError(f"{channel.prefix}{edge} trip {found * 1e3:.2f} mV lies outside its window, "
+                                   f"{ends[0] * 1e3:.2f} to {ends[1] * 1e3:.2f} mV")
+    return found
 
 
 def edges(time, rail, output, start=0.0, end=None):
@@ -402,31 +567,47 @@ IO_BELOW = 0.150        # V, VDDIO under its falling trip in the VDDIO reset-del
 
 def reset_delay(setting, code, below=0.050, edge=1e-6, kick=10e-6):
     """Reset delays with the rail 50 mV below its falling trip and VDDIO 150 mV below its own, each after
-    an edge from its start value.
+    an edge from its start value, in one run after the trips have been measured.
 
     Returns the trips, the two delays, and the largest moves of vref within kick seconds after the
     core decision (cmp_raw falls) and after its release once the rail has returned to its start value.
     """
-    found = trips(setting, code, rising=False, io=True)
-    target, io_target = found.fall - below, found.io_fall - IO_BELOW
     line = Timeline(setting.vcore, setting.vdd)
-    line.rail_to(target, (setting.vcore - target) / edge)
+    bracket_schedule(line, code, io=True)
+    shifts = bracket_shifts(line, code, io=True)
+    measured = []
+    for channel in CHANNELS:
+        shift = shifts[f"{channel.prefix}fall"]
+        windows(line, channel, shift.guess, shifts=(shift.name, None))
+        mark = line.marks[f"{channel.prefix}fall"]
+        measured.append(Shift(f"m_{channel.prefix}fall", channel, "por_n", "fall", mark[0], shift.guess + channel.lag,
+                              LEAD))
+    line.checkpoint(*measured)
+    trip, io_trip = (shift.guess for shift in measured)
+
+    # step each rail under its measured trip, the core rail first
+    stepped = line.now
+    target, io_target = trip - below, io_trip - IO_BELOW
+    line.rail_to(target, (setting.vcore - target) / edge, measured[0].name)
     back = line.now + 20e-6
     line.wait(20e-6)
     line.rail_to(setting.vcore, (setting.vcore - target) / edge)
     line.wait(30e-6)
     io_began = line.now
-    line.io_to(io_target, (setting.vdd - io_target) / edge)
+    line.io_to(io_target, (setting.vdd - io_target) / edge, measured[1].name)
     line.wait(20e-6)
     line.io_to(setting.vdd, (setting.vdd - io_target) / edge)
     line.wait(5e-6)
-    deck = attempts(code, line.rail, line.now, step="10n", saves=("xtop.vref",), supply=line.io)
-    plot = run(setting, deck, f"response_code{code}")
-    _good_at_start(plot)
+    plot, levels = session(setting, line, code, f"response_code{code}", step="10n", saves=("xtop.vref",))
+    found = Trips(fall=levels[measured[0].name], io_fall=levels[measured[1].name])
+    target, io_target = found.fall - below, found.io_fall - IO_BELOW
+
     time, rail, out, vref = plot["time"], plot["v(vcore)"], plot["v(por_n)"], plot["v(xtop.vref)"]
-    began = measure.crossing(time, rail, target + 1e-4, "fall")
-    low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", POWER_UP)
-    decided = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "fall", POWER_UP)
+    if measure.value_at(time, out - 0.5 * rail, stepped) < 0:
+        raise measure.MeasureError("por_n is still low when the core rail steps down")
+    began = measure.crossing(time, rail, target + 1e-4, "fall", stepped)
+    low = measure.crossing(time, out - 0.5 * rail, 0.0, "fall", stepped)
+    decided = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "fall", stepped)
     released = measure.crossing(time, plot["v(cmp_raw)"] - 0.5 * rail, 0.0, "rise", back)
     if measure.value_at(time, out - 0.5 * rail, io_began) < 0:
         raise measure.MeasureError("por_n is still low when VDDIO steps down")

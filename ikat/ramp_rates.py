@@ -8,14 +8,15 @@ FASTER = 10.0  # times the measuring slope
 
 
 def measurement(setting):
-    fall, rise = monitor.bracket(setting, monitor.MID_CODE)
-    near, far = monitor.WINDOW
+    fall = monitor.bracket(setting, monitor.MID_CODE).fall + monitor.CORE.lag
+    near, far = monitor.CORE.window
     trips = {}
     for rate in (1.0, FASTER):
-        points = monitor.powered(setting.vcore)
-        monitor.ramp(points, fall + far, monitor.FAST_SLOPE)
-        monitor.ramp(points, fall - near, monitor.SLOW_SLOPE * rate)
-        plot = monitor.run(setting, monitor.attempts(monitor.MID_CODE, points, points[-1][0]), f"rate{rate:g}")
+        line = monitor.Timeline(setting.vcore, setting.vdd)
+        line.rail_to(fall + far, monitor.FAST_SLOPE)
+        line.rail_to(fall - near, monitor.SLOW_SLOPE * rate)
+        plot = monitor.run(setting, monitor.attempts(monitor.MID_CODE, line.rail, line.now, supply=line.io),
+                           f"rate{rate:g}")
         monitor._good_at_start(plot)
         trips[rate] = measure.trip(plot["time"], plot["v(vcore)"], plot["v(por_n)"], "fall", monitor.POWER_UP,
                                     monitor.LEAD)

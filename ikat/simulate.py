@@ -85,7 +85,10 @@ def _run_once(setting, body, name, temp, vdd):
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     rawfile = stem.with_suffix(".raw")
-    text = batch(setting.folder, stem, "\n".join(lines + [body, ".end", ""]), rawfile)
+    # a deck with its own .control section writes its vectors where it is told
+    own = "{rawfile}" in body
+    body = body.replace("{rawfile}", str(rawfile))
+    text = batch(setting.folder, stem, "\n".join(lines + [body, ".end", ""]), None if own else rawfile)
     if temp is not None and f"TEMP = {float(temp):f}" not in text:
         raise SimulationError(f"{stem.name}.sp did not run at {temp} C; see {stem.with_suffix('.log')}")
     return raw.last(rawfile)

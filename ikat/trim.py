@@ -1,99 +1,106 @@
-"""Trim search at 27 C and 3.3 V, then the trip over 3.0 to 3.6 V"""
+"""Trim at 27 C, then the trips over temperature and supply"""
 
 import sys
+import typing
 
 from . import measure, monitor
 
 TARGET = 1.080
 STEP = 0.0065          # V, trip step per code
+IO_TARGET = 2.750
+IO_STEP = 0.01375
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 3.3
 SUPPLIES = (3.0, 3.3, 3.6)
-ABOVE, BELOW = 0.010, 0.004  # V, slow window about a bracketed trip, which reads a few mV low
-LAG = 0.0035           # V, typical lag of the bracket's falling trip
-RECOVER = 0.060        # V, above a falling trip, past the rising trip, between measurements
 SETTLE = 40e-6         # s, after a code or supply change and after each recovery
 SUPPLY_EDGE = 5e-6     # s, VDDIO step between supplies
+LAG = 0.0035           # V, typical lag of the core bracket's falling trip
+RECOVER = {"": 0.060, "io_": 0.120}  # V above a falling trip, past the rising trip
 
 
-def nearest(trips):
-    """The code whose trip lies nearest TARGET."""
-    return min(trips, key=lambda code: abs(trips[code] - TARGET))
+class Window(typing.NamedTuple):
+    """Slow window about an expected trip, in volts at the channel's rail."""
+
+    above: float
+    below: float
 
 
-def predicted(fall, code=monitor.MID_CODE):
-    """The code expected nearest TARGET from one falling trip, within 0 to 31."""
-    return max(0, min(31, code + round((TARGET - fall) / STEP)))
+# About a trimmed trip predicted from the search at 27 C: the supply moves the core rail's trip by well
+# under 1 mV and temperature a trimmed trip by a few, VDDIO's 2.5 times as much at its rail.
+WINDOWS = {"": Window(0.010, 0.010), "io_": Window(0.025, 0.025)}
 
 
-def sweep(setting, name, entries, temp, vdd):
-    """One powered run that measures the falling trip for each (code, vddio, guess) in turn.
+class Entry(typing.NamedTuple):
+    """One falling trip to measure: the channel, VDDIO before the ramp, and the expected trip."""
 
-    The trim pins and VDDIO change while the rail is at its start value, and each measurement ramps the
-    rail slowly through a window about its guess, then back above the rising trip.
-    """
-    start = setting.vcore
-    rail = monitor.powered(start)
-    supply = [(0.0, 0.0), (10e-6, entries[0][1]), (monitor.POWER_UP, entries[0][1])]
-    changes, windows = [(0.0, entries[0][0])], []
-    for index, (code, vddio, guess) in enumerate(entries):
-        if index:
-            moment = rail[-1][0]
-            changes.append((moment, code))
-            supply += [(moment, supply[-1][1]), (moment + SUPPLY_EDGE, vddio)]
-            monitor.hold(rail, SUPPLY_EDGE + SETTLE)
-        monitor.ramp(rail, guess + ABOVE, monitor.FAST_SLOPE)
-        begin = rail[-1][0]
-        monitor.ramp(rail, guess - BELOW, monitor.SLOW_SLOPE)
-        windows.append((begin, rail[-1][0]))
-        monitor.ramp(rail, guess + RECOVER, monitor.FAST_SLOPE)
-        monitor.hold(rail, SETTLE)
-        monitor.ramp(rail, start, monitor.FAST_SLOPE)
-    supply.append((rail[-1][0], supply[-1][1]))
-    end = rail[-1][0]
-    # pins tied to VDDIO while the code holds, so they follow a supply change as in use
-    pins = monitor.code_pins(changes, entries[0][1]) if len({code for code, _, _ in entries}) > 1 else None
-    deck = lambda attempt: monitor.fixture(entries[0][0], rail, end, attempt=attempt, supply=supply, pins=pins)
-    plot = monitor.run(setting, deck, name, temp, vdd)
-    monitor._good_at_start(plot)
-    time, core, por = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
-    falls = []
-    for (code, vddio, guess), (begin, finish) in zip(entries, windows):
-        fall = measure.trip(time, core, por, "fall", begin, monitor.LEAD)
-        if fall > guess + ABOVE or measure.crossing(time, por - 0.5 * core, 0.0, "fall", begin) > finish:
-            raise measure.MeasureError(f"{name}: code {code} at {vddio:g} V did not trip inside its window")
-        falls.append(fall)
-    return falls
+    channel: monitor.Channel
+    vddio: float
+    guess: float
+
+
+def predicted(fall, code=monitor.MID_CODE, target=TARGET, step=STEP):
+    """The code expected nearest target from a falling trip at code, within 0 to 31."""
+    return max(0, min(31, code + round((target - fall) / step)))
 
 
 def choose(setting):
-    """The code whose falling trip at 27 C and 3.3 V lies nearest TARGET."""
+    """Each channel's code from its falling trip at code 16, measured at 27 C and 3.3 V by sweeping its rail.
+
+    The code is the one that the step law puts nearest the target; the divider bench holds each step.
+    Returns both codes and both trips predicted for them.
+    """
     print(f"trim: search at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V", flush=True)
-    fall, _ = monitor.bracket(setting, monitor.MID_CODE, SEARCH_TEMP, SEARCH_VDD)
-    middle = predicted(fall + LAG)
-    codes = [code for code in (middle - 1, middle, middle + 1) if 0 <= code <= 31]
-    print(f"trim: code {monitor.MID_CODE} brackets at {fall * 1e3:.2f} mV; measuring codes {codes}", flush=True)
-    entries = [(code, SEARCH_VDD, fall + STEP * (code - monitor.MID_CODE)) for code in codes]
-    measured = dict(zip(codes, sweep(setting, "search", entries, SEARCH_TEMP, SEARCH_VDD)))
-    for code, trip in measured.items():
-        print(f"trim: code {code} trips at {trip * 1e3:.2f} mV", flush=True)
-    # a code at the edge of those measured is the nearest only if it lies within half a step
-    code = nearest(measured)
-    if code in (codes[0], codes[-1]) and 0 < code < 31 and abs(measured[code] - TARGET) > 0.55 * STEP:
-        raise measure.MeasureError(f"the nearest code {code} lies at the edge of the measured codes")
-    return code
+    found = monitor.trips(setting, monitor.MID_CODE, SEARCH_TEMP, SEARCH_VDD, rising=False, io=True)
+    code = predicted(found.fall)
+    io_code = predicted(found.io_fall, target=IO_TARGET, step=IO_STEP)
+    expected = found.fall + STEP * (code - monitor.MID_CODE)
+    io_expected = found.io_fall + IO_STEP * (io_code - monitor.MID_CODE)
+    print(f"trim: code {monitor.MID_CODE} trips at {found.fall * 1e3:.2f} mV and VDDIO at {found.io_fall * 1e3:.2f} mV; "
+          f"codes {code} and {io_code} expected at {expected * 1e3:.2f} and {io_expected * 1e3:.2f} mV", flush=True)
+    return code, io_code, expected, io_expected
+
+
+def sweep(setting, name, code, io_code, entries, temp=None, vdd=None):
+    """One powered run at fixed codes that measures each entry's falling trip in turn.
+
+    VDDIO changes while both rails are at their start values; each measurement ramps its channel's
+    rail slowly through a window about its guess, then back past the rising trip. VDDIO's entries come
+    first, at the run's own VDDIO.
+    """
+    line = monitor.Timeline(setting.vcore, entries[0].vddio)
+    marks = []
+    for index, entry in enumerate(entries):
+        if entry.vddio != line.level(monitor.IO) and entry.channel is monitor.CORE:
+            line.io_to(entry.vddio, abs(entry.vddio - line.level(monitor.IO)) / SUPPLY_EDGE)
+            line.wait(SETTLE)
+        channel, window = entry.channel, WINDOWS[entry.channel.prefix]
+        line.to(channel, entry.guess + window.above)
+        begin = line.now
+        line.to(channel, entry.guess - window.below, channel.slow)
+        marks.append((begin, line.now))
+        line.to(channel, entry.guess + RECOVER[channel.prefix])
+        line.wait(SETTLE)
+        line.to(channel, entry.vddio if channel is monitor.IO else setting.vcore)
+    line.wait(SETTLE)
+    deck = monitor.attempts(code, line.rail, line.now, supply=line.io, io_code=io_code)
+    plot = monitor.run(setting, deck, name, temp, vdd)
+    monitor._good_at_start(plot)
+    return [monitor.windowed_trip(plot, entry.channel, "por_n", "fall", mark) for entry, mark in zip(entries, marks)]
 
 
 def measurement(setting):
-    code = choose(setting)
-    print(f"trim: chose code {code}; holding it at {setting.temp:g} C", flush=True)
-    guess, _ = monitor.bracket(setting, code)
-    entries = [(code, vdd, guess) for vdd in SUPPLIES]
-    falls = sweep(setting, "supplies", entries, None, None)
-    for vdd, trip in zip(SUPPLIES, falls):
+    code, io_code, expected, io_expected = choose(setting)
+    print(f"trim: holding codes {code} and {io_code} at {setting.temp:g} C", flush=True)
+    entries = [Entry(monitor.IO, setting.vdd, io_expected)]
+    entries += [Entry(monitor.CORE, vdd, expected) for vdd in SUPPLIES]
+    io_trip, *falls = sweep(setting, "held", code, io_code, entries)
+    trips = dict(zip(SUPPLIES, falls))
+    for vdd, trip in trips.items():
         print(f"trim: {vdd:g} V trips at {trip * 1e3:.2f} mV", flush=True)
+    print(f"trim: VDDIO trips at {io_trip * 1e3:.2f} mV", flush=True)
     errors = [(trip - TARGET) * 1e3 for trip in falls]
-    return {"code": code, "trip_error_mv": measure.worst(errors), "supply_shift_mv": measure.spread(falls) * 1e3}
+    return {"code": code, "trip_error_mv": measure.worst(errors), "supply_shift_mv": measure.spread(falls) * 1e3,
+            "io_code": io_code, "io_trip_error_mv": (io_trip - IO_TARGET) * 1e3}
 
 
 if __name__ == "__main__":

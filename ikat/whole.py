@@ -2,20 +2,19 @@
 
 import sys
 
-from . import measure, monitor
+from . import monitor
 
 
 def measurement(setting):
     plot, line = monitor.slow_run(setting, monitor.MID_CODE, io=True)
     time, rail, por = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
     marks = line.marks
-    fall = measure.trip(time, rail, por, "fall", marks["fall"][0], monitor.LEAD)
-    rise = measure.trip(time, rail, por, "rise", marks["rise"][0], monitor.LEAD)
-    io_fall = monitor.io_trip(plot, "por_n", "fall", marks["io_fall"][0], monitor.LEAD)
-    io_rise = monitor.io_trip(plot, "por_n", "rise", marks["io_rise"][0], monitor.LEAD)
+    fall, rise, io_fall, io_rise = (monitor.windowed_trip(plot, channel, "por_n", edge, marks[f"{channel.prefix}{edge}"])
+                                    for channel in monitor.CHANNELS for edge in ("fall", "rise"))
 
-    # count por_n's edges while each rail moves
-    falls, rises = monitor.edges(time, rail, por, monitor.POWER_UP, marks["rise"][1])
+    # count por_n's edges while each rail moves slowly, after the bracket
+    measuring = line.checkpoints[-1][0]
+    falls, rises = monitor.edges(time, rail, por, measuring, marks["rise"][1])
     io_falls, io_rises = monitor.edges(time, rail, por, marks["rise"][1])
     print(f"whole: por_n falls {falls} and rises {rises} times through the core rail's trips, "
           f"{io_falls} and {io_rises} times through VDDIO's", flush=True)

@@ -79,12 +79,14 @@ def test_predicted_code_from_one_trip_both_ways():
     assert trim.predicted(1.40) == 0
 
 
-def test_nearest_code_in_both_orders():
-    trips = {15: 1.0741, 16: 1.0797, 17: 1.0862}
-    assert trim.nearest(trips) == 16
-    assert trim.nearest(dict(reversed(list(trips.items())))) == 16
-    assert trim.nearest({15: 1.0772, 16: 1.0852}) == 15
-    assert trim.nearest({16: 1.0852, 15: 1.0772}) == 15
+def test_code_from_the_step_law():
+    assert trim.predicted(1.0797) == 16
+    assert trim.predicted(1.0741) == 17
+    assert trim.predicted(1.0900) == 14
+    assert trim.predicted(0.9000) == 31
+    assert trim.predicted(1.3000) == 0
+    assert trim.predicted(2.7363, target=trim.IO_TARGET, step=trim.IO_STEP) == 17
+    assert trim.predicted(2.7500, 20, trim.IO_TARGET, trim.IO_STEP) == 20
 
 
 # Raw files written by ngspice

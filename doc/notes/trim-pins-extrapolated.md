@@ -1,0 +1,13 @@
+# Trim pins ran away after their last change
+
+## Symptom
+
+The trim search at tt and 27 C, with both channels' codes stepped in one powered run, found code 15 tripping at 1073.3 mV and then no trip at all for codes 16 and 17 down to 1070.8 mV. The rerun with the pins saved showed TRIM4 at 352 V a few hundred microseconds after the change to code 16, and at several kilovolts by the end of the run.
+
+## Cause
+
+Pins that change during a run are behavioural sources, VDDIO's source times a piecewise-linear bit (`v=v(vddio_src)*pwl(time, ...)`), so that a set pin follows a VDDIO step as a static pin tied to VDDIO does. ngspice's `pwl()` function in a B source continues its last segment past the last point rather than holding the last value. A bit's last point was the end of its 1 us edge, so the bit kept rising at 1 per microsecond.
+
+## Fix
+
+Each bit's list now ends on a flat segment one second long after its last edge (monitor.code_pins). The trim search at tt and 27 C was run again after the change.
