@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout rules picture extracted test check whole logic flow ctrl-picture datasheet model deadref review trim-mismatch points margins clean
+.PHONY: all venv netlists layout rules picture extracted test check whole logic flow ctrl-picture datasheet model deadref review trim-mismatch io-trim-mismatch points margins clean
 
 all: netlists
 
@@ -17,11 +17,10 @@ $(PYTHON):
 	python3 -m venv .venv
 	$(PYTHON) -m pip install --no-cache-dir -q numpy scipy pytest
 
-# Generated netlists and the strings typed into hand-written ones
+# Generated netlists
 netlists:
 	python3 scripts/gen_divider.py
 	python3 scripts/gen_bgcore.py
-	python3 scripts/gen_strings.py
 
 # Drawn core, its own LU.b and wide-metal checks, and its picture
 layout:
@@ -97,6 +96,9 @@ margins: venv netlists extracted
 # Thirty mismatch samples of the trim at fast_hot and slow_cold, some CPU-hours
 trim-mismatch: venv netlists extracted
 	$(PYTHON) scripts/trim_mismatch.py
+
+io-trim-mismatch: venv netlists extracted
+	$(PYTHON) scripts/trim_mismatch.py --io
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ class Divider:
 
 CORE = Divider(
     name="ikat_divider", rail="vcore", pins="trim", output="vsense", trip_mid=1.080, step=0.0065,
-    unit_length=10.0, top_units=31, bottom_units=41, force=True,
+    unit_length=40.0, top_units=7, bottom_units=10, force=True,
     filter=(26, 26, [
         "* With the comparator's input gates this cuts ripple that VDDIO couples into the 300 kOhm tap,",
         "* and costs about 0.3 us of reset delay.",

@@ -1,10 +1,10 @@
 # IKAT
 
-IKAT is a brown-out and power-on-reset monitor for the 1.2 V core rail (VCORE) of a processor or accelerator. It runs from the 3.3 V I/O rail (VDDIO) on IHP SG13G2 and holds reset low while the core rail is below a falling trip of 1.080 V, which a one-time 5-bit trim sets to within ±18 mV over process, 3.0 to 3.6 V and -40 to 125 C. A test mode lets a production tester read the trip point through the comparator without resetting the die.
+IKAT is a brown-out and power-on-reset monitor for the 1.2 V core rail (VCORE) of a processor or accelerator. It runs from the 3.3 V I/O rail (VDDIO) on IHP SG13G2 and holds reset low while the core rail is below a falling trip of 1.080 V, which a one-time 5-bit trim sets to within ±18 mV over process, 3.0 to 3.6 V and -40 to 125 C. A second channel holds reset low while VDDIO itself is below 2.750 V, set by its own 5-bit trim. A test mode lets a production tester read the trip point through the comparator without resetting the die.
 
 The trip is the bandgap's 0.600 V reference compared with a tap of an rhigh divider on VCORE. The comparator adds hysteresis on the rising side only, so the falling trip carries nothing but its offset. The hysteresis current is vref over an rppd resistor built from the same unit as the bias resistor of a weak-inversion beta multiplier, and the comparator's input pair runs in weak inversion from that multiplier. The hysteresis is therefore set by a resistor ratio and stays flat over corners and temperature.
 
-Reset is released only when the bias and the VDDIO lockout are ready, the reference is alive (vref above about 0.2 V) and the rail is above the rising trip, in whichever order the rails come up. Release follows the decision by 6 to 8 us, so that a short glitch from a VDDIO step cannot release reset. Assertion is immediate.
+Reset is released only when the bias and the VDDIO lockout are ready, the reference is alive (vref above about 0.2 V) and both rails are above their rising trips, in whichever order the rails come up. Release follows the decision by 6 to 8 us, so that a short glitch from a VDDIO step cannot release reset. Assertion is immediate.
 
 ## Block diagram
 
@@ -13,13 +13,17 @@ VDDIO ─┬────────────────┬─────�
   ikat_bias ──ib──► ikat_ea ◄── va, vb ── ikat_bgcore (npn 8:64, rppd,   │
   (beta mult., rppd,  (FC + class-A  ─vbg─►  start-up, vref 0.600 V,   │
    start-up, UVLO,     Miller)                cmim on vref)            │
-   settle timer) ─ready──────────────┐        │vref                    │
-       │ib                           ▼        ▼                        │
+   settle timer) ─ready─────────────┐         │vref                    │
+       │ib_cmp, ib_io                ▼         ▼                        │
 VCORE ─ ikat_divider ──vsense──► ikat_comparator ──ok_hv, cmp_hv───────┤
-        (rhigh 1 um, 32 graded taps,   (one-sided hysteresis)           │
-         FORCE forced and sensed apart) ◄─force_hv                                │
+        (rhigh, 32 graded taps,    (one-sided hysteresis)               │
+         FORCE forced and sensed apart) ◄─force_hv                      │
 TRIM[4:0] (VDDIO levels) ──┘                                            │
-ikat_levels: ok_hv, cmp_hv ─► por_n, cmp_raw on VCORE; force_en ─► force_hv
+VDDIO ─ ikat_iodiv ──vsense_io──► ikat_comparator ──ok_io_hv, cmp_io_hv─┤
+        (rhigh, 32 graded taps)   (Rh tap open: scaled hysteresis)      │
+TRIMIO[4:0] (VDDIO levels) ──┘                                          │
+ikat_levels: ok_hv, ok_io_hv ─► por_n; cmp_hv, cmp_io_hv ─► cmp_raw, cmp_io_raw
+             on VCORE; force_en ─► force_hv
 ```
 
 ## Results
@@ -82,11 +86,12 @@ The IP's pins, their levels and the trim and test-mode procedures are in the dat
 
 | Net | From | To | Function |
 |---|---|---|---|
-| por_n | ikat_top | ikat_ctrl | low while VCORE is below the trip or VDDIO is not ready, on VCORE levels |
-| cmp_raw | ikat_top | ikat_ctrl | raw comparator decision, on VCORE levels |
-| force_en | ikat_ctrl | ikat_top | test mode: the tap leaves vsense for FORCE |
+| por_n | ikat_top | ikat_ctrl | low while either rail is below its trip or VDDIO is not ready, on VCORE levels |
+| cmp_raw | ikat_top | ikat_ctrl | raw decision of the VCORE channel, on VCORE levels |
+| cmp_io_raw | ikat_top | ikat_ctrl | raw decision of the VDDIO channel, on VCORE levels |
+| force_en | ikat_ctrl | ikat_top | test mode: the core tap leaves vsense for FORCE, and neither comparator uses its slow release |
 
-ikat_ctrl takes CLK and TEST_MODE from the pins and drives RST_N and CMP_OUT.
+ikat_ctrl takes CLK, TEST_MODE and TEST_SEL from the pins and drives RST_N and CMP_OUT. ikat_top takes TRIM[4:0] and TRIMIO[4:0] from the pins.
 
 ## Building and checking
 
@@ -96,7 +101,7 @@ You need ngspice 45 with its d_cosim code model and Icarus Verilog 13 (iverilog,
 |---|---|
 | `make check` | The test command: installs numpy, scipy and pytest into .venv, runs the tests, draws the core, checks LU.b and the wide-metal rules on it, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make whole` | Runs the whole monitor at typical and 27 C and prints its falling trip, hysteresis and supply current |
-| `make netlists` | Regenerates the generated netlists and the resistor strings typed into hand-written ones |
+| `make netlists` | Regenerates the generated netlists |
 | `make layout`, `make rules`, `make picture` | Draws build/layout/ikat_core.gds, checks it with layout/rules.py, and redraws doc/core_layout.png |
 | `make points` | Loop and start-up testbenches at tt, ff, ss, fs and sf and at -40, 27 and 125 C, into doc/loop_points.md |
 | `make margins` | Saturation margins at the same fifteen points, into doc/saturation_margins.md |
@@ -108,7 +113,7 @@ You need ngspice 45 with its d_cosim code model and Icarus Verilog 13 (iverilog,
 | `make datasheet SOURCE="..."` | Redraws the datasheet's plots (doc/plots/) and its electrical table from the last `make check` in build/signoff; SOURCE names that run |
 | `make trim-mismatch` | Trims 30 mismatch samples at fast_hot and slow_cold and holds the code at -40 and 125 C, into doc/trim_mismatch.md (about 50 minutes with six jobs) |
 
-`.ci/run` installs what it needs and calls `make check`. These files are generated, each by the script named in its first lines, and committed beside it: spice/ikat_divider.spice (scripts/gen_divider.py), spice/ikat_bgcore.spice (scripts/gen_bgcore.py), the series strings marked as generated in spice/ikat_bias.spice and spice/ikat_comparator.spice (scripts/gen_strings.py), and the documents that the make targets above write. The other netlists in spice/ are hand-written. No GDS, waveform or extracted netlist is committed: CI draws the GDS from layout/ikat_core.py on every run.
+`.ci/run` installs what it needs and calls `make check`. These files are generated, each by the script named in its first lines, and committed beside it: spice/ikat_divider.spice and spice/ikat_iodiv.spice (scripts/gen_divider.py), spice/ikat_bgcore.spice (scripts/gen_bgcore.py), and the documents that the make targets above write. The other netlists in spice/ are hand-written. No GDS, waveform or extracted netlist is committed: CI draws the GDS from layout/ikat_core.py on every run.
 
 A single testbench can be run at one corner while designing, for example `signoff sim signoff/ikat.toml whole --corner tt --samples 0`.
 
