@@ -271,3 +271,179 @@ under doc/.
      - The hysteresis stays on until good, ready and refok are all high.
      - rail_order at every corner; the disturb testbench prints the highest
        por_n while VDDIO ramps with the rail 20 mV below the falling trip.
+
+Review of the built specification
+---------------------------------
+
+The built monitor, with the drawn core, the logic, the model and the
+datasheet, was read again and single testbenches were run at tt, slow_cold
+and fast_hot. Each case below has a row or a figure that covers it; figures
+are in the README's table, from the final CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - FORCE raised past the threshold, CMP_OUT high, TEST_MODE lowered 1 us
+       after FORCE rose, with ikat_ctrl in d_cosim at tt: RST_N low for
+       9.9 us. CMP_OUT follows the raw decision at once, while por_n waits on
+       the slow release (44 nA into 150 fF), and clear_n = por_n | test_mode
+       then clears the stretch.
+     - serious
+     - In test mode (force_hv high) each comparator's slow release is
+       bypassed by a switch across its 44 nA foot (xmnt), so por_n follows
+       the raw decision within a gate delay. Outside test mode the slow
+       release is unchanged.
+     - logic_testmode_exit and io_testmode_exit with TEST_MODE lowered 1 us
+       after CMP_OUT rises, at every corner; the logic bench's case with
+       cmp_raw rising before por_n; whole_logic prints the lag from cmp_raw
+       to por_n in test mode (testmode_lag_us, io_testmode_lag_us).
+   * - V2
+     - The ripple was applied at the supply's source behind 1 Ohm and 100 nF,
+       so the pin saw 150, 127 and 24 mV at 100 kHz, 1 MHz and 10 MHz.
+     - serious
+     - The tone is a source in series between the decoupled supply and the
+       VDDIO pin, so the pin sees all of it. The circuit was not changed.
+     - vddio_ripple at every corner; disturb prints the peak-to-peak at the
+       pin for each tone (vddio_pp_100k_mv, vddio_pp_1m_mv, vddio_pp_10m_mv,
+       300 mV each).
+   * - V3
+     - startup judged settling against each run's own final value, so a
+       reference resting in a wrong state would pass.
+     - lesser
+     - The settled vref is also compared with the DC vref of a separate run
+       of the reference alone at the corner.
+     - startup_vref_dc (within ±2 mV) at every corner.
+   * - V4
+     - The model's yield drew comparator, amplifier and divider offsets at
+       one temperature, so the 27 C trim removed them, and left noise out.
+     - lesser
+     - Offsets are drawn at -40, 27 and 125 C with the same seeds, the core's
+       rppd mismatch and a noise draw are added to each sample, and the
+       result is compared with the 30-sample transistor run.
+     - The model bench's yield and model_trim_stretch at every corner; the
+       note "Model yield against the transistor runs".
+   * - V5
+     - signoff/pending said nothing was open while model_trim_stretch missed.
+     - lesser
+     - Every missed stretch row has a line in signoff/pending with its best
+       figure.
+     - signoff/pending, which CI prints.
+   * - V6
+     - testmode_step fed 1 nA into FORCE at code 16 and drew 1 nA at code 20,
+       adding about 0.26 mV per code.
+     - lesser
+     - The step is measured with the same leakage at both codes; the
+       opposite case is printed, and the datasheet states the pin leakage
+       that a trim reading assumes.
+     - testmode_step at every corner; testmode prints test_step_opposite_mv.
+   * - V7
+     - rst_n = released | test_mode, so a glitch on TEST_MODE released RST_N
+       at once.
+     - lesser
+     - Test-mode entry is qualified by two CLK edges (a synchroniser on
+       TEST_MODE, cleared while TEST_MODE is low); exit is immediate.
+     - The logic bench's cases testmode_glitch (a 1 ns pulse during reset
+       leaves RST_N low) and testmode_vddio_exit.
+   * - V8
+     - On a 20 ms VDDIO ramp reset released at 2.50 to 2.77 V, guarded by the
+       lockout alone.
+     - lesser
+     - The second threshold holds reset until VDDIO is above its rising
+       trip.
+     - io_power_up and power_orders (sequence testbench) at every corner.
+   * - V9
+     - About 1 us after a 10 us VDDIO ramp vbg fell to 0.13 to 0.24 V below
+       ground at tt and slow_cold before it settled.
+     - lesser
+     - Cause found (note "vbg falls below ground at the end of a 10 us VDDIO
+       ramp"): the amplifier's fold node, pulled up while the bias starts,
+       pushes vbg through the Miller capacitor past the latch's clearing
+       level before the driver conducts. It is harmless (ready is low for
+       80 to 174 us) and a fix would change the drawn core, so none is made.
+     - startup prints vbg_min_v at every corner.
+
+Second threshold
+----------------
+
+The VDDIO channel is built as planned in the architecture's section on the
+second threshold, with these departures:
+
+- Each comparator keeps its own slow release, and the two ok_hv outputs meet
+  in a NAND at VDDIO levels (the por_n clamp) and in a NAND on VCORE. The
+  releases run in parallel, so the release lag is the longer of the two,
+  not their sum, and no extra gate sits in either decision path.
+- The VDDIO instance's hysteresis is scaled by a second tap of Rh: 56 units
+  to htap and 18 more to vss. The core instance ties htap to vss; the VDDIO
+  instance leaves it open, so its hysteresis current falls to 0.27 uA and
+  its hysteresis at VDDIO is about 50 mV.
+- ikat_iodiv's tap is filtered by 0.5 pF, against the core tap's 1 pF.
+- The trim testbench chooses each code from the trip measured at code 16
+  and the step law, where the tester's procedure measures the predicted
+  code and its neighbours; the divider testbench holds the step of every
+  code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Sharing ib_cmp halves both tails, doubling the core's hysteresis to
+       about 53 mV and taking the reset delay past 2 us.
+     - serious
+     - ikat_bias has a fourth cascoded 1 uA output, ib_io.
+     - hysteresis and reset_delay at every corner, with the second channel
+       in place; the bias testbench prints ib_io_ua.
+   * - P2
+     - A VDDIO reading in test mode, left with TEST_MODE lowered 1 us after
+       CMP_OUT rises, reset the die through the second instance's slow
+       release.
+     - serious
+     - Neither instance uses its slow release in test mode (V1's switch in
+       both); the exit rule asks for CMP_OUT high under both TEST_SEL
+       settings.
+     - io_testmode_exit and logic_testmode_exit at every corner.
+   * - P3
+     - The plan moved the ripple row to make room for a 2.800 V trip.
+     - serious
+     - The ripple rows stay; the trip is 2.750 V.
+     - vddio_ripple at every corner; make review runs ripple_top at
+       slow_cold with TRIMIO set so that the trip sits at the top of its
+       window, ripple on (review runs report).
+   * - P4
+     - Each decision kicks vref by 3 to 5.5 mV, moving the other channel's
+       threshold.
+     - lesser
+     - None needed.
+     - cross_kick at every corner: each channel's raw decision holds while
+       the other rail crosses both its trips, its own rail 12 mV above its
+       falling trip.
+   * - P5
+     - The reference and comparators must decide correctly with VDDIO near
+       its trip.
+     - lesser
+     - None needed.
+     - saturation_margin adds a low_io state (VDDIO at 2.70 V) at every
+       corner; margins prints worst_low_io_mv.
+   * - P6
+     - The VDDIO replica loop, with Rh's tap open, is not shown stable.
+     - lesser
+     - None needed.
+     - io_replica_phase_margin at every corner and temperature.
+   * - P7
+     - A planted fault in the new channel.
+     - lesser
+     - signoff/faults/circuit_iodiv_select.patch takes TRIMIO4 inverted in
+       the last stage of the tap tree, so code 16 reads the taps of code 0.
+     - io_divider_mid_trip, the divider testbench.

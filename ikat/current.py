@@ -56,14 +56,14 @@ def measurement(setting):
         inside = (time >= IDLE[0]) & (time <= IDLE[1])
         if np.count_nonzero(inside) < 2:
             raise measure.MeasureError(f"no points of {vector} from {IDLE[0]:g} to {IDLE[1]:g} s")
-        return float(np.trapz(plot[vector][inside], time[inside]) / np.ptp(time[inside])) * 1e6
+        return float(np.trapezoid(plot[vector][inside], time[inside]) / np.ptp(time[inside])) * 1e6
 
     figures = {"iddio_ua": -average("i(vdd)"), "icore_ua": -average("i(vcore)")}
     for share, names in SHARES.items():
         figures[f"{share}_ua"] = sum(average(f"i(v.xtop.v{name})") for name in names)
     for name in blocks:
         print(f"current: {name} draws {average(f'i(v.xtop.v{name})'):.3f} uA from VDDIO", flush=True)
-    figures["por_n_v"] = measure.value_at(time, plot["v(por_n)"], IDLE[1])
+    figures["por_n_v"] = float(plot["v(por_n)"][-1])
     return figures
 
 

@@ -17,6 +17,7 @@ BELOW_RISE = 0.010      # V, rail below the rising trip during the steps after a
 RIPPLE_ABOVE = 0.012    # V, rail above the falling trip during the ripple
 RIPPLE = 0.150          # V, amplitude at the VDDIO pin
 TONES = (100e3, 1e6, 10e6)
+CYCLES = {100e3: 2, 1e6: 10, 10e6: 50}   # of each tone, each over 5 us or more
 POINTS_PER_CYCLE = 20
 UNDER_FALL = 0.020      # V, rail below the falling trip for the power-up peak
 IO_RAMP = 10e-6         # s, VDDIO ramps of the second and third power-up
@@ -99,7 +100,7 @@ def schedule(setting):
     start = line.now
     for frequency in TONES:
         begin = line.now
-        line.ripple(frequency, DWELL)
+        line.ripple(frequency, CYCLES[frequency] / frequency)
         line.mark(f"tone_{frequency:g}", begin)
         line.wait(DWELL / 2)
     line.mark("ripple", start)
@@ -215,8 +216,10 @@ def measurement(setting):
     for frequency, label in zip(TONES, ("100k", "1m", "10m")):
         tone = marks[f"tone_{frequency:g}"]
         figures[f"vddio_pp_{label}_mv"] = span(time, plot["v(vddio)"], tone, 1e-6) * 1e3
-        figures[f"vsense_pp_{label}_mv"] = span(time, plot["v(xtop.vsense)"], tone, 5e-6) * 1e3
-        figures[f"vref_pp_{label}_mv"] = span(time, plot["v(xtop.vref)"], tone, 5e-6) * 1e3
+        # inside, after the filters have settled on the tone
+        settle = 0.4 * (tone[1] - tone[0])
+        figures[f"vsense_pp_{label}_mv"] = span(time, plot["v(xtop.vsense)"], tone, settle) * 1e3
+        figures[f"vref_pp_{label}_mv"] = span(time, plot["v(xtop.vref)"], tone, settle) * 1e3
     start, end = marks["peak"]
     inside = (time >= start) & (time <= end)
     figures["peak_por_v"] = float(np.max(por[inside]))

@@ -172,8 +172,21 @@ def loads():
     return lines
 
 
+def pace(zones):
+    """A source on its own node with a point every step seconds inside each (start, end, step) zone.
+
+    ngspice stops at every point of a PWL source, so the zones keep the short steps that events such as
+    the bias's ready need, while a larger largest step serves the rest of a long run.
+    """
+    points = []
+    for start, end, step in zones:
+        count = int((end - start) / step) + 1
+        points += [start + index * step for index in range(count + 1)]
+    return f"vpace pace 0 pwl({' '.join(f'{moment:.9g} 0' for moment in sorted(set(points)))})"
+
+
 def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, force=PAD, saves=(), changes=None,
-            io_code=MID_CODE, io_changes=None, tone=None, longest=None, line=None):
+            io_code=MID_CODE, io_changes=None, tone=None, longest=None, line=None, zones=()):
     """The monitor with its supplies, pins and next-stage loads; rail and supply are lists of (time, volts).
 
     changes and io_changes are the (time, code) lists of each channel's trim pins where they move. A
@@ -182,7 +195,7 @@ def fixture(code, rail, end, step="1u", force_en=0, attempt=0, supply=None, forc
     """
     option_line, attempt_longest = options(attempt)
     longest = attempt_longest if longest is None else max(longest, attempt_longest)
-    lines = [
+    lines = [*([pace(zones)] if zones else []),
         "* supplies through their source impedance, VDDIO ramped from zero after an operating point at zero",
         *supplies(rail, attempt, supply, tone, line),
         "* trim pins",

@@ -37,28 +37,30 @@ def save(figure, path, source):
 
 
 def trim_temperature(run, out, source):
-    points = {}
+    rows = {"trip_after_trim": ("VCORE falling trip, worst of 3.0 to 3.6 V", 18, 20),
+            "io_trip_after_trim": ("VDDIO falling trip", 55, 60)}
+    points = {name: {} for name in rows}
     with open(run / "spec" / "values.csv", newline="") as table:
         for row in csv.DictReader(table):
-            if row["row"] != "trip_after_trim":
+            if row["row"] not in rows:
                 continue
             match = re.fullmatch(r"(\w+) temp=(-?\d+)", row["where"])
             if not match:
-                raise SystemExit(f"plots: unread place {row['where']!r} of trip_after_trim")
-            points.setdefault(match.group(1), []).append((int(match.group(2)), float(row["value"])))
-    if set(points) != set(CORNERS):
-        raise SystemExit(f"plots: trip_after_trim has corners {sorted(points)}")
-    figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    for corner in CORNERS:
-        temps, errors = zip(*sorted(points[corner]))
-        axes.plot(temps, errors, "o-", color=COLOURS[corner], label=corner)
-    for limit in (-18, 18):
-        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
-    axes.set(xlabel="Temperature (C)", ylabel="Trimmed trip error (mV)", ylim=(-20, 20),
-             )
-    axes.set_title("Falling trip after trim, worst of 3.0 to 3.6 V", fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+                raise SystemExit(f"plots: unread place {row['where']!r} of {row['row']}")
+            points[row["row"]].setdefault(match.group(1), []).append((int(match.group(2)), float(row["value"])))
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.4))
+    for axes, (name, (title, limit, span)) in zip(panels, rows.items()):
+        if set(points[name]) != set(CORNERS):
+            raise SystemExit(f"plots: {name} has corners {sorted(points[name])}")
+        for corner in CORNERS:
+            temps, errors = zip(*sorted(points[name][corner]))
+            axes.plot(temps, errors, "o-", color=COLOURS[corner], label=corner)
+        for bound in (-limit, limit):
+            axes.axhline(bound, color="black", linestyle="--", linewidth=0.8)
+        axes.set(xlabel="Temperature (C)", ylabel="Trimmed trip error (mV)", ylim=(-span, span))
+        axes.set_title(title, fontsize=10)
+        axes.legend(fontsize=8)
+        axes.grid(alpha=0.3)
     save(figure, out / "trim_temperature.png", source)
 
 

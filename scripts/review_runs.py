@@ -16,8 +16,8 @@ FOLDER = ROOT / "build" / "review"
 POINTS = ROOT / "build" / "points" / "ikat_points.toml"
 CROSSINGS = ROOT / "build" / "points" / "ikat_crossings.toml"
 DOC = ROOT / "doc" / "review_runs.md"
-CELLS = '["ikat_bias", "ikat_bgcore", "ikat_ea", "ikat_divider", "ikat_comparator", "ikat_levels"]'
-EXTRA = ("force_leak", "ramp_rates")
+CELLS = '["ikat_bias", "ikat_bgcore", "ikat_ea", "ikat_divider", "ikat_comparator", "ikat_iodiv", "ikat_levels"]'
+EXTRA = ("force_leak", "ramp_rates", "ripple_top")
 
 # Case, what it shows, configuration, bench, corner, temperature
 RUNS = [
@@ -27,6 +27,7 @@ RUNS = [
     ("R10", "falling trip at 10 and 100 V/s", "review", "ramp_rates", "tt", None),
     ("R10", "falling trip at 10 and 100 V/s", "review", "ramp_rates", "slow_cold", None),
     ("R10", "falling trip at 10 and 100 V/s", "review", "ramp_rates", "fast_hot", None),
+    ("P3", "ripple with VDDIO's trip trimmed to the top of its window", "review", "ripple_top", "slow_cold", None),
 ]
 
 # Each block's shortest bench at the crossings of the specification's ranges

@@ -1,8 +1,8 @@
 # IKAT brown-out and power-on-reset monitor
 
-IKAT watches the 1.2 V core rail (VCORE) of a processor or accelerator and holds RST_N low while that rail is below a falling trip of 1.080 V. It is built in IHP SG13G2 and runs from the 3.3 V I/O rail (VDDIO). A one-time 5-bit trim sets the trip to within ±18 mV over process, 3.0 to 3.6 V of VDDIO and -40 to 125 C. A test mode lets a production tester read the trip, or the comparator's threshold alone, without resetting the die.
+IKAT watches the 1.2 V core rail (VCORE) of a processor or accelerator and holds RST_N low while that rail is below a falling trip of 1.080 V. It is built in IHP SG13G2 and runs from the 3.3 V I/O rail (VDDIO). A one-time 5-bit trim sets the trip to within ±18 mV over process, 3.0 to 3.6 V of VDDIO and -40 to 125 C. A second channel watches VDDIO itself and holds RST_N low while VDDIO is below 2.750 V, set by its own 5-bit trim to within ±55 mV. A test mode lets a production tester read either trip, or the core comparator's threshold alone, without resetting the die.
 
-The trip is an npn13G2 bandgap's 0.600 V reference compared with a tap of an rhigh divider on VCORE. The comparator adds its hysteresis on the rising side only, so the falling trip carries nothing but the comparator's offset. Reset asserts asynchronously as soon as the comparator decides. ikat_ctrl, a small block of standard cells on VCORE, releases RST_N 64 clocks of CLK after the rail has recovered, behind a two-flop synchroniser.
+The trip is an npn13G2 bandgap's 0.600 V reference compared with a tap of an rhigh divider on VCORE. The VDDIO channel compares the same reference with a tap of a second rhigh divider on VDDIO, in a second instance of the same comparator. Each comparator adds its hysteresis on the rising side only, so a falling trip carries nothing but the comparator's offset. Reset asserts asynchronously as soon as the comparator decides. ikat_ctrl, a small block of standard cells on VCORE, releases RST_N 64 clocks of CLK after the rail has recovered, behind a two-flop synchroniser.
 
 ## Pins
 
@@ -11,18 +11,20 @@ The trip is an npn13G2 bandgap's 0.600 V reference compared with a tap of an rhi
 | VDDIO | supply | 3.0 to 3.6 V | I/O rail, supplies every analog block |
 | VCORE | supply, sensed | 1.2 V | monitored core rail, also supplies ikat_ctrl and the down shifters |
 | VSS | ground | 0 V | ground and substrate |
-| TRIM[4:0] | input, static | VDDIO | trim code, 16 for the untrimmed mid point |
-| CLK | input | VCORE | reset-stretch clock, 50 MHz nominal |
+| TRIM[4:0] | input, static | VDDIO | trim code of the VCORE trip, 16 for the untrimmed mid point |
+| TRIMIO[4:0] | input, static | VDDIO | trim code of the VDDIO trip, 16 for the untrimmed mid point |
+| CLK | input | VCORE | reset-stretch clock, 50 MHz nominal; also qualifies entry into test mode |
 | TEST_MODE | input | VCORE | high in test mode; drive it, since a floating input leaves the reset state undefined |
+| TEST_SEL | input | VCORE | in test mode, low to show the VCORE decision on CMP_OUT, high to show the VDDIO decision |
 | FORCE | analog | 0 to VDDIO | in test mode joined to the divider tap and sensed by the comparator on a separate switch |
 | RST_N | output | VCORE | reset to the core, low while the rail is bad and for 64 clocks after it recovers |
-| CMP_OUT | output | VCORE | raw comparator decision in test mode, low outside test mode |
+| CMP_OUT | output | VCORE | raw decision of the channel that TEST_SEL picks, in test mode; low outside test mode |
 
 ## Normal operation
 
-When VDDIO comes up, the bias block holds reset until VDDIO is above about 2.6 V, the bias current flows, the reference is alive and a settle timer has run. The comparator then releases por_n once VCORE is above the rising trip, whichever rail comes up last. por_n reaches ikat_ctrl, whose two synchronising flip-flops and 6-bit counter release RST_N on the 66th rising edge of CLK after por_n rises (2 to synchronise and 64 to stretch). RST_N stays low while CLK is stopped, and it is never released by a counter that wakes in an unknown state, because por_n is low at power-up and clears every register.
+When VDDIO comes up, the bias block holds reset until VDDIO is above about 2.6 V, the bias current flows, the reference is alive and a settle timer has run. por_n is then released once VCORE is above its rising trip and VDDIO is above its own (about 2.80 V), whichever rail comes up last. Either channel takes por_n low as soon as its rail falls below its falling trip. por_n reaches ikat_ctrl, whose two synchronising flip-flops and 6-bit counter release RST_N on the 66th rising edge of CLK after por_n rises (2 to synchronise and 64 to stretch). RST_N stays low while CLK is stopped, and it is never released by a counter that wakes in an unknown state, because por_n is low at power-up and clears every register.
 
-A brown-out takes por_n low within the reset delay in the table below, and ikat_ctrl takes RST_N low at once and clears its counter. por_n rises again 6 to 10 us after the rail is back above the rising trip. This delay is deliberate, so that a short glitch from a VDDIO step cannot release reset. RST_N then follows 66 clock edges later.
+A brown-out of either rail takes por_n low within the reset delay in the table below, and ikat_ctrl takes RST_N low at once and clears its counter. por_n rises again 6 to 10 us after the rail is back above its rising trip. This delay is deliberate, so that a short glitch from a VDDIO step cannot release reset. RST_N then follows 66 clock edges later.
 
 ![Brown-out and release](plots/brown_out.png)
 
@@ -90,27 +92,32 @@ Figures from the run of .ci/run on a clean clone of commit 9d91629 with an empty
 
 ## Trim procedure
 
-Trim each die at 27 C and 3.3 V, then hold the code over temperature and supply.
+Trim each die at 27 C and 3.3 V, then hold both codes over temperature and supply. Both channels are read in test mode, so RST_N stays high throughout.
 
-1. Raise TEST_MODE, so that RST_N stays high and CMP_OUT shows the comparator. Leave FORCE undriven (high impedance).
-2. Set TRIM to 16, hold VCORE at 1.2 V, then ramp it down at 10 V/s or slower and note the VCORE at which CMP_OUT falls. This is the falling trip at code 16, divider included.
-3. Each code moves the trip by 6.5 mV, and a higher code raises it. Take the code nearest 16 + (1.080 V - trip) / 6.5 mV, measure it and both its neighbours the same way, and keep the code whose trip lies nearest 1.080 V.
-4. Bring VCORE back above the rising trip (1.2 V), so that CMP_OUT is high, and only then lower TEST_MODE.
-5. Fix the code on the TRIM pins.
+1. Raise TEST_MODE with CLK running, and wait for two rising edges of CLK. RST_N then stays high and CMP_OUT shows the decision that TEST_SEL picks. Leave FORCE undriven (high impedance).
+2. VCORE: with TEST_SEL low and TRIM at 16, hold VCORE at 1.2 V, then ramp it down at 10 V/s or slower and note the VCORE at which CMP_OUT falls. This is the falling trip at code 16, divider included.
+3. Each code moves the VCORE trip by 6.5 mV, and a higher code raises it. Take the code nearest 16 + (1.080 V - trip) / 6.5 mV, measure it and both its neighbours the same way, and keep the code whose trip lies nearest 1.080 V. Bring VCORE back to 1.2 V.
+4. VDDIO: with TEST_SEL high and TRIMIO at 16, hold VCORE at 1.2 V, ramp VDDIO down from 3.3 V at 25 V/s or slower and note the VDDIO at which CMP_OUT falls. Do not take VDDIO below 2.62 V, where the supply lockout may start to fall. Each code moves the VDDIO trip by 13.75 mV, and a higher code raises it. Keep the code nearest 16 + (2.750 V - trip) / 13.75 mV, and check it the same way. Bring VDDIO back to 3.3 V.
+5. Before you lower TEST_MODE, check that CMP_OUT is high with TEST_SEL low and with TEST_SEL high. Then lower TEST_MODE.
+6. Fix the codes on the TRIM and TRIMIO pins.
 
-With 10 V/s at the rail the comparator lags the ramp by well under 0.5 mV. A tester's pin of 50 pF on FORCE, even undriven, loads the tap, so ramp at 2.5 V/s or slower while it is connected.
+With 10 V/s at VCORE (25 V/s at VDDIO) the comparator lags the ramp by well under 0.5 mV at its input. A tester's pin of 50 pF on FORCE, even undriven, loads the core tap, so ramp VCORE at 2.5 V/s or slower while it is connected. A trim reading assumes that the tester's pin on FORCE leaks no more than 1 nA in either direction. That leakage flows through the core tap (about 300 kOhm) and moves the VCORE trip that CMP_OUT shows by about 0.8 mV per nA at the rail. The VDDIO channel has no test pin and no such error.
 
 ## Test mode: force and sense
 
-In test mode (TEST_MODE high) force_en is high, RST_N is held high, CMP_OUT follows the comparator, and por_n is ignored, so a low por_n neither resets the die nor clears the stretch counter. The divider's mux output leaves vsense and joins FORCE through one switch, and FORCE joins vsense through a second switch that carries no current.
+Test mode is entered on the second rising edge of CLK after TEST_MODE rises, so a glitch on TEST_MODE shorter than a clock period neither enters test mode nor releases RST_N. It ends as soon as TEST_MODE falls.
 
-| FORCE | What the tester reads |
+In test mode force_en is high, RST_N is held high, CMP_OUT follows the comparator that TEST_SEL picks, and por_n is ignored, so a low por_n neither resets the die nor clears the stretch counter. Neither comparator uses its slow release in test mode, so por_n follows the raw decisions within a gate delay. The core divider's mux output leaves vsense and joins FORCE through one switch, and FORCE joins vsense through a second switch that carries no current. The VDDIO divider is not switched in test mode.
+
+| FORCE | What the tester reads (TEST_SEL low) |
 |---|---|
 | undriven, VCORE swept | the whole falling trip, divider included, on CMP_OUT |
 | driven from a low-impedance source, swept | the comparator's threshold (vref plus offset) on CMP_OUT, since vsense equals FORCE |
 | read by a high-impedance meter | the tap voltage of the selected code |
 
-Before you lower TEST_MODE, raise FORCE (or VCORE with FORCE undriven) until CMP_OUT is high. por_n is then high when ikat_ctrl stops ignoring it, and RST_N stays high through the exit. If the rail is truly low when TEST_MODE falls, RST_N asserts at once, since there is no blanking after test mode.
+With TEST_SEL high, CMP_OUT shows the VDDIO decision, and a sweep of VDDIO reads the VDDIO trip. RST_N stays high through the sweep.
+
+Before you lower TEST_MODE, make sure that CMP_OUT is high under both settings of TEST_SEL: raise FORCE (or VCORE with FORCE undriven) and VDDIO as needed. por_n is then high when ikat_ctrl stops ignoring it, and RST_N stays high through the exit. If either rail is truly low when TEST_MODE falls, RST_N asserts at once, since there is no blanking after test mode.
 
 ## Accuracy model, noise and yield
 
