@@ -105,13 +105,14 @@ You need ngspice 45 with its d_cosim code model and Icarus Verilog 13 (iverilog,
 | `make layout`, `make rules`, `make picture` | Draws build/layout/ikat_core.gds, checks it with layout/rules.py, and redraws doc/core_layout.png |
 | `make points` | Loop and start-up testbenches at tt, ff, ss, fs and sf and at -40, 27 and 125 C, into doc/loop_points.md |
 | `make margins` | Saturation margins at the same fifteen points, into doc/saturation_margins.md |
-| `make review` | The review's corner runs and each block's shortest testbench at the crossings, into doc/review_runs.md |
+| `make review` | The review's corner runs, the ripple run with the VDDIO trip trimmed to the top of its window, and each block's shortest testbench at the crossings, into doc/review_runs.md |
 | `make deadref` | Powers up a copy whose reference start-up aids are disabled, and checks that reset stays asserted |
 | `make logic` | Runs ikat_ctrl's self-checking testbench in Icarus |
 | `make flow` | Takes ikat_ctrl through the stock OpenROAD flow for ihp-sg13g2 into build/flow and prints its violations and its slack at the slow and fast corners |
 | `make ctrl-picture` | Redraws doc/ctrl_layout.png from the flow's GDS |
 | `make datasheet SOURCE="..."` | Redraws the datasheet's plots (doc/plots/) and its electrical table from the last `make check` in build/signoff; SOURCE names that run |
 | `make trim-mismatch` | Trims 30 mismatch samples at fast_hot and slow_cold and holds the code at -40 and 125 C, into doc/trim_mismatch.md (about 50 minutes with six jobs) |
+| `make io-trim-mismatch` | The same for the VDDIO trip, into doc/io_trim_mismatch.md |
 
 `.ci/run` installs what it needs and calls `make check`. These files are generated, each by the script named in its first lines, and committed beside it: spice/ikat_divider.spice and spice/ikat_iodiv.spice (scripts/gen_divider.py), spice/ikat_bgcore.spice (scripts/gen_bgcore.py), and the documents that the make targets above write. The other netlists in spice/ are hand-written. No GDS, waveform or extracted netlist is committed: CI draws the GDS from layout/ikat_core.py on every run.
 
