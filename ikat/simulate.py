@@ -37,6 +37,11 @@ class Setting:
         self.runs = 0
         self.attempt = 0
 
+    @property
+    def sample(self):
+        """Whether this run is a mismatch sample, whose header takes the kit's mismatch sections."""
+        return "_mismatch" in self.header.read_text()
+
 
 def run(setting, body, name, temp=None, vdd=None, attempts=3):
     """Simulate body after the corner's header and cells, and return the raw file's last plot.

@@ -6,11 +6,19 @@ from . import monitor
 
 
 def measurement(setting):
-    plot, line = monitor.slow_run(setting, monitor.MID_CODE, io=True)
+    # a mismatch sample is judged on its falling trips alone, so it leaves out the rising windows
+    rising = not setting.sample
+    plot, line = monitor.slow_run(setting, monitor.MID_CODE, rising=rising, io=True)
     time, rail, por = plot["time"], plot["v(vcore)"], plot["v(por_n)"]
     marks = line.marks
-    fall, rise, io_fall, io_rise = (monitor.windowed_trip(plot, channel, "por_n", edge, marks[f"{channel.prefix}{edge}"])
-                                    for channel in monitor.CHANNELS for edge in ("fall", "rise"))
+    edges = ("fall", "rise") if rising else ("fall",)
+    found = {f"{channel.prefix}{edge}": monitor.windowed_trip(plot, channel, "por_n", edge,
+                                                               marks[f"{channel.prefix}{edge}"])
+             for channel in monitor.CHANNELS for edge in edges}
+    figures = {"trip_fall_mv": found["fall"] * 1e3, "io_trip_fall_mv": found["io_fall"] * 1e3}
+    if not rising:
+        print("whole: mismatch sample, falling trips only", flush=True)
+        return figures
 
     # count por_n's edges while each rail moves slowly, after the bracket
     measuring = line.checkpoints[-1][0]
@@ -18,10 +26,10 @@ def measurement(setting):
     io_falls, io_rises = monitor.edges(time, rail, por, marks["rise"][1])
     print(f"whole: por_n falls {falls} and rises {rises} times through the core rail's trips, "
           f"{io_falls} and {io_rises} times through VDDIO's", flush=True)
-    return {"trip_fall_mv": fall * 1e3, "trip_rise_mv": rise * 1e3, "hysteresis_mv": (rise - fall) * 1e3,
+    return {**figures, "trip_rise_mv": found["rise"] * 1e3, "hysteresis_mv": (found["rise"] - found["fall"]) * 1e3,
             "por_edges": falls + rises, "por_falls": falls, "por_rises": rises,
-            "io_trip_fall_mv": io_fall * 1e3, "io_trip_rise_mv": io_rise * 1e3,
-            "io_hysteresis_mv": (io_rise - io_fall) * 1e3, "io_por_edges": io_falls + io_rises}
+            "io_trip_rise_mv": found["io_rise"] * 1e3, "io_hysteresis_mv": (found["io_rise"] - found["io_fall"]) * 1e3,
+            "io_por_edges": io_falls + io_rises}
 
 
 if __name__ == "__main__":
