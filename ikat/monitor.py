@@ -91,8 +91,9 @@ CORE_PINS, IO_PINS = "t", "ti"
 def code_pins(changes, prefix=CORE_PINS, edge=1e-6):
     """Trim pins that a tester sets while the part is powered: changes is a list of (time, code), the first at 0.
 
-    Each pin is VDDIO's source times its bit, so a set pin follows VDDIO as a static pin does, and a bit
-    moves in edge seconds.
+    Each pin is a PWL source between 0 and the corner's VDDIO, through 1 kOhm, and a bit moves in edge
+    seconds. A behavioural pin that followed VDDIO's own source made a test-mode run up to twenty times
+    slower, so a bench that changes a code holds VDDIO at the corner's value meanwhile.
     """
     lines = []
     for position, bit in enumerate("43210"):
@@ -103,10 +104,8 @@ def code_pins(changes, prefix=CORE_PINS, edge=1e-6):
             if new != level:
                 points += [(moment, level), (moment + edge, new)]
                 level = new
-        # B-source pwl extrapolates its last segment, so end on a flat one
-        points.append((points[-1][0] + 1.0, level))
         pin = f"{prefix}{bit}"
-        lines += [f"b{pin} {pin}_src 0 v=v(vddio_src)*pwl(time, {', '.join(f'{moment:.9g}, {value}' for moment, value in points)})",
+        lines += [f"v{pin} {pin}_src 0 pwl({' '.join(f'{moment:.9g} {{{value}*vdd}}' for moment, value in points)})",
                   f"r{pin} {pin}_src {pin} 1k"]
     return lines
 

@@ -10,4 +10,4 @@ Pins that change during a run are behavioural sources, VDDIO's source times a pi
 
 ## Fix
 
-Each bit's list now ends on a flat segment one second long after its last edge (monitor.code_pins). The trim search at tt and 27 C was run again after the change.
+Each bit's list was made to end on a flat segment one second long after its last edge, and the trim search at tt and 27 C was run again. Later the pins became plain PWL voltage sources between 0 and the corner's VDDIO, which hold their last value, because a test-mode run with behavioural pins took 549 s against 25 s with fixed ones (the test-mode testbench, tt). The trim testbench now holds each run's codes fixed, so its pins are tied through 1 kOhm to VDDIO's source or to ground.
