@@ -12,6 +12,9 @@ POWER_UP = 260e-6      # s, VDDIO ramp, lockout and settle timer before a rail m
 IO_RAMP = 10e-6        # s, VDDIO ramp at power-up
 LEAD = 1e-6            # s, the rail is read this far ahead of an output's edge, 10 uV at the core's slow slope
 RECOVER = 20e-6        # s, after a channel's windows, so that por_n has released before the other rail moves
+# s, after VDDIO's bracket: at 125 C its floor can take the lockout down, and ready returns only after the
+# settle timer (up to 174 us at slow_cold)
+IO_RECOVER = 250e-6
 LOW_RAIL = 0.93        # V, core rail well under every trip
 
 
@@ -441,7 +444,7 @@ def bracket_schedule(line, code, slope=FAST_SLOPE, io=False, io_code=MID_CODE, c
         turn = line.now
         line.to(channel, expected + channel.hysteresis + channel.span, ramp_slope)
         line.to(channel, line.home(channel))
-        line.wait(RECOVER)
+        line.wait(IO_RECOVER if channel is IO else RECOVER)
         line.mark(f"{channel.prefix}fall", begin)
         line.mark(f"{channel.prefix}rise", turn)
 
