@@ -107,8 +107,17 @@ def small_model(slope=0.0):
     ratios = {temp: 0.6 / trips for temp in temps}
     vref = {(temp, vdd): 0.6 + slope * (temp - 27.0) for temp in temps for vdd in supplies}
     thresholds = {(temp, vdd): 0.0 for temp in temps for vdd in supplies}
-    spreads = {"comparator": 0.0, "divider": 0.0, "amplifier": 0.0}
-    return model.Model(vref, ratios, thresholds, 0.025, -5.5, spreads, np.zeros((2, 2)))
+    return model.Model(vref, ratios, thresholds, 0.025, -5.5)
+
+
+def io_model(sensitivity=0.0):
+    """VDDIO's channel: 13.75 mV steps about 2.750 V, and vref moving by sensitivity volts per volt of VDDIO."""
+    temps = model_runs.TEMPS
+    trips = 2.750 * (1 + 0.005 * (np.arange(32) - 16))
+    ratios = {temp: 0.6 / trips for temp in temps}
+    vref = {(temp, vdd): 0.6 + sensitivity * (vdd - 2.75) for temp in temps for vdd in (2.75, 3.0)}
+    thresholds = {(temp, vdd): 0.0 for temp in temps for vdd in (2.75, 3.0)}
+    return model.Model(vref, ratios, thresholds, 0.050, -5.5, model.IO_TARGET, "io_", (None,), None)
 
 
 def test_trim_holds_the_nominal_trip():
@@ -133,6 +142,83 @@ def test_trim_removes_a_constant_offset_to_half_a_step():
     assert np.abs(errors).max() <= 0.0065 / 2 + 1e-9
 
 
+def test_trim_leaves_an_offset_that_drifts():
+    # 1 mV of comparator offset at 27 C, 2 mV at 125 C and none at -40 C
+    sample = {"comparator": np.array([0.0, 0.001, 0.002])}
+    code, errors = small_model().trimmed_errors(sample)
+    base = small_model().trip(27.0, 3.3, code)
+    hot = small_model().trip(125.0, 3.3, code, sample)
+    assert hot - small_model().trip(125.0, 3.3, code) == pytest.approx(0.002 / small_model().ratios[125.0][code])
+    assert errors.max() - errors.min() > 0.003
+    assert base == pytest.approx(1.080 + 0.0065 * (code - 16))
+
+
+def test_noise_reads_into_the_trim_and_each_point():
+    sample = {"noise_trim": -0.004, "noise": np.full(9, 0.001)}
+    code, errors = small_model().trimmed_errors(sample)
+    # the trim reads the trip 4 mV low, so it takes the code a step up
+    assert code == 17
+    assert errors == pytest.approx(np.full(9, 0.0065 + 0.001))
+
+
+def test_io_channel_trips_where_its_own_vref_puts_it():
+    flat = io_model()
+    assert flat.trip(27.0, None, 16) == pytest.approx(2.750, abs=1e-9)
+    assert flat.trimmed_errors()[0] == 16
+    # vref rising 10 mV per volt of VDDIO: the trip solves rail = vref(rail) / ratio
+    moving = io_model(0.010)
+    ratio = moving.ratios[27.0][20]
+    rail = moving.trip(27.0, None, 20)
+    assert rail == pytest.approx((0.6 + 0.010 * (rail - 2.75)) / ratio, abs=1e-7)
+    assert len(moving.points()) == len(model_runs.TEMPS)
+
+
+def test_along_interpolates_and_extends():
+    points = {2.75: 1.0, 3.0: 2.0, 3.3: 2.3}
+    assert model.along(points, 3.0) == 2.0
+    assert model.along(points, 2.875) == pytest.approx(1.5)
+    assert model.along(points, 2.5) == pytest.approx(0.0)
+    assert model.along(points, 3.6) == pytest.approx(2.6)
+    assert model.along({3.3: 4.0}, 3.0) == 4.0
+
+
+# Samples
+
+def test_draws_follow_their_covariance_and_share_the_reference():
+    covariance = np.array([[4.0, 3.0, 2.0], [3.0, 4.0, 3.0], [2.0, 3.0, 4.0]]) * 1e-6
+    steady = model.steady([-0.001, 0.001, 0.0])
+    samples = model.draw({"bandgap": covariance, "divider": steady}, {"": (0.002, 9), "io_": (0.005, 3)}, 20000, 5)
+    drawn = np.array([sample["bandgap"] for sample in samples])
+    assert np.cov(drawn.T) == pytest.approx(covariance, abs=2e-7)
+    divider = np.array([sample["divider"] for sample in samples])
+    assert np.all(np.ptp(divider, axis=1) < 1e-9)
+    assert np.std([sample["io_noise_trim"] for sample in samples]) == pytest.approx(0.005, rel=0.03)
+    assert samples[0]["noise"].shape == (9,) and samples[0]["io_noise"].shape == (3,)
+    again = model.draw({"bandgap": covariance, "divider": steady}, {"": (0.002, 9), "io_": (0.005, 3)}, 20000, 5)
+    assert np.array_equal(again[7]["bandgap"], samples[7]["bandgap"])
+
+
+def test_a_covariance_that_is_not_one_fails():
+    with pytest.raises(model.ModelError):
+        model.correlated(np.random.default_rng(1), np.array([[1.0, 2.0], [2.0, 1.0]]), 3)
+    with pytest.raises(model.ModelError):
+        model.covariance(np.zeros((2, 30)))
+
+
+def test_drift_is_the_change_from_27_c():
+    rows = np.array([[1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0], [3.0, 2.0, 5.0, 4.0]])
+    assert model.drift(rows) == pytest.approx(model.sigma([2.0, 0.0, 2.0, 0.0]))
+    assert model.drift(rows[[1, 1, 1]]) == 0.0
+
+
+def test_bandgap_error_adds_the_tap_to_the_loop():
+    # va - vb 1 mV high needs vbg 1 mV / 0.5 lower, seen at vref through the tap of 0.576
+    difference = np.array([0.001, -0.001, 0.0])
+    vref = np.array([0.6, 0.6, 0.603])
+    errors = model.bandgap_errors(difference, vref, 0.5, 0.576)
+    assert errors == pytest.approx([-0.001152 - 0.001, 0.001152 - 0.001, 0.002])
+
+
 # Noise at the rail
 
 def test_noise_of_flat_spectra():
@@ -146,6 +232,17 @@ def test_noise_of_flat_spectra():
     assert from_comparator == pytest.approx(1e-9 * 1e3, rel=1e-9)
     assert from_reference == pytest.approx(4e-9 * 1e3, rel=1e-9)
     assert total == pytest.approx(3 * np.sqrt(17.0) * 1e-6, rel=1e-9)
+
+
+def test_amplifier_share_flags_a_run_that_lost_the_amplifier():
+    frequency = np.linspace(1.0, 1e5, 101)
+    flat = np.ones_like(frequency)
+    kept = {"frequency": frequency, "onoise_spectrum": 2e-7 * flat, "onoise_n.xr1.xea.x17.nsg13_hv_pmos": 1e-7 * flat,
+            "onoise_n.xr1.xea.x23.nsg13_hv_pmos": 1e-7 * flat, "onoise_n.xr1.xcore.x3.nsg13_hv_pmos": 1e-7 * flat}
+    assert model_runs.amplifier_share(kept) == pytest.approx(0.5)
+    lost = dict(kept, **{"onoise_n.xr1.xea.x17.nsg13_hv_pmos": 2e-13 * flat, "onoise_n.xr1.xea.x23.nsg13_hv_pmos": 0 * flat})
+    assert model_runs.amplifier_share(lost) < model_runs.AMPLIFIER_SHARE
+    assert model_runs.amplifier_share({"frequency": frequency, "onoise_spectrum": flat}) == 0.0
 
 
 # Block outputs
