@@ -121,29 +121,21 @@ Before you lower TEST_MODE, make sure that CMP_OUT is high under both settings o
 
 ## Accuracy model, noise and yield
 
-The model bench predicts the falling trip from block runs that it makes itself at the corner, with the drawn core extracted:
+The model bench predicts each falling trip from block runs that it makes itself at the corner, with the drawn core extracted:
 
 falling trip = vref(T, VDDIO) / ratio(code, T) + (threshold + comparator offset) / ratio - vref / ratio x divider ratio error + (bandgap constant + PTAT x T / 300.15 K) / ratio + amplifier gain x amplifier offset / ratio
 
-The rising trip adds the hysteresis. vref comes from the reference at -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, the ratios from the divider at every code, the threshold and the hysteresis from the comparator alone. The mismatch terms come from 30 or 31 separate instances of each block with only the device family of that term drawn: the comparator's and the amplifier's input offsets (MOS), the divider's ratio error at code 16 (rhigh), and the bandgap core's npn13G2 area error at the three temperatures, fitted to a constant and a PTAT part. At code 16 the model agrees with the whole monitor's own falling trip within a fraction of a millivolt at every corner (model_agreement in the table).
+The rising trip adds the hysteresis. vref comes from the reference at -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, the ratios from each divider at every code, and the threshold and the hysteresis from each comparator instance alone. The mismatch terms come from separate instances of each block with only that term's devices drawn, each run at -40, 27 and 125 C under one seed, so that a term that drifts keeps its drift after a trim at 27 C: the comparators' falling thresholds, the amplifier's input offset, each divider's ratio error, and the bandgap core's npn13G2 and rppd mismatch. Each sample also takes a noise draw on its trim reading and on every held trip. At code 16 the model agrees with the whole monitor's own falling trips, at both rails (model_agreement and model_agreement_io in the table).
 
-The model trims each of 1,000 samples (seed 20261225) at 27 C and 3.3 V by the same search as the tester, then holds its code over -40 to 125 C and 3.0 to 3.6 V. Every sample lies inside ±18 mV at every corner, so the yield is 100 % of 1,000. The worst sample reaches about 12 to 16 mV, so the ±10 mV stretch is not met, as the post-trim budget expected. It is the PTAT residual of the npn13G2 mismatch (8.7 mV one sigma at the rail before trim) that a trim at 27 C cannot remove.
+The model trims each of 1,000 samples at 27 C by the tester's search, then holds both codes over -40 to 125 C, and the VCORE trip also over 3.0 to 3.6 V. Every sample lies inside ±18 mV (VCORE) and ±55 mV (VDDIO) at every corner. The worst samples reach 12 to 15 mV at VCORE and 26 to 33 mV at VDDIO, so neither stretch row (±10 mV and ±27.5 mV) is met. The residual is the bandgap's PTAT mismatch (2.9 mV one sigma of drift at the VCORE rail, 2.55 times that at VDDIO) and half a trim step, which a trim at 27 C cannot remove.
 
-The model's figures below come from the same CI run as the electrical table.
+The model's 3 sigma is 12 to 13 mV at VCORE at every corner. The 30-sample transistor run in the report "Trimmed trip with mismatch" gave 13.5 mV at slow_cold, in line with the model, and 9.0 mV at fast_hot, which the model does not explain (note "Trimmed trip error of the model against the transistor run"). The transistor run of the VDDIO trip is in the report "Trimmed VDDIO trip with mismatch".
 
-| Corner | Code | Worst sample (mV) | Mean of each sample's worst (mV) | 3 sigma (mV) | 30 transistor samples: worst, mean, 3 sigma (mV) |
-|---|---|---|---|---|---|
-| tt | 16 | -12.0 | -2.0 | 11.7 | not run |
-| slow_cold | 15 | +11.5 | -1.4 | 13.0 | -9.48, -1.48, 13.5 |
-| fast_hot | 17 | -15.8 | -2.5 | 12.5 | -7.75, -3.28, 9.0 |
-
-The transistor columns come from the 30-sample trim run recorded in the report "Trimmed trip with mismatch", made from commit 511c11c. At slow_cold the model's spread matches the transistors', and at fast_hot it reads 40 % higher. The model leaves out the mismatch of the core's rppd resistors and of the bias block, and it takes the comparator's spread from its rising threshold, which also carries the hysteresis current's mismatch, because DC sweeps through the hysteresis window were not single-valued. It is expected to read somewhat high.
-
-Noise is an estimate from .noise: the reference path's noise at vref and the comparator's input noise with the divider, integrated to the comparator's bandwidth (130 to 260 kHz) and referred to the rail. The 3-sigma estimate is 0.2 mV at tt and slow_cold and 1.0 mV at fast_hot, where the reference's noise below 100 kHz is five times higher. Both lie inside the 1.5 mV line of the post-trim budget. The bench first checks that a lone rppd and a lone rhigh resistor give their 4kTR noise in .noise.
+Noise is estimated from .noise: the reference path's noise at vref and each comparator's input noise with its divider, integrated to the comparator's bandwidth and referred to the rail. The 3-sigma estimate is 0.7 to 1.0 mV at VCORE and 1.8 to 2.8 mV at VDDIO. The bench first checks that a lone rppd and a lone rhigh resistor give their 4kTR noise in .noise, and that the amplifier's input pair contributes, since ngspice left it silent from some starting points (note on the reference noise).
 
 ## Saturation margins
 
-Every MOS and npn13G2 that is meant to be saturated keeps at least 50 mV of Vds - Vdsat (Vce - Vce,sat for the bipolars) in the idle and the balanced state at all fifteen process and temperature points (tt, ff, ss, fs and sf at -40, 27 and 125 C, code 16, 3.3 V). The least margin is 94.7 mV, at ss and 125 C in the bias block's xq3a, and the most binding device at and below 27 C is the amplifier's x10 (142 to 220 mV). The margin at the three sign-off corners is in the table above (saturation_margin), and the full table is in the saturation-margin report under doc/.
+Every MOS and npn13G2 that is meant to be saturated keeps at least 50 mV of Vds - Vdsat (Vce - Vce,sat for the bipolars) in the idle and the balanced state at all fifteen process and temperature points (tt, ff, ss, fs and sf at -40, 27 and 125 C, code 16, 3.3 V). The least margin is 94.7 mV, at ss and 125 C in the bias block's xq3a, and the most binding device at and below 27 C is the amplifier's x10 (142 to 220 mV). Those points were run before the second channel, and the saturation-margin report under doc/ names its commit. The margin at the three sign-off corners, with both channels and a third state with VDDIO lowered to 2.70 V (under VDDIO's trip, the core rail good), is in the table above (saturation_margin).
 
 ## Area
 
@@ -151,11 +143,11 @@ Every MOS and npn13G2 that is meant to be saturated keeps at least 50 mV of Vds 
 |---|---|---|
 | ikat_bgcore (drawn) | 24,696 | signoff, drawn layout |
 | ikat_ea (drawn) | 18,696 | signoff, drawn layout |
-| ikat_bias, ikat_divider, ikat_comparator, ikat_levels | about 85,000 | estimate |
-| ikat_ctrl | 673 of cells in a 140 x 140 um block | synthesis, and the flow's floorplan |
-| Whole macro | about 160,000 (0.16 mm²) | estimate |
+| ikat_bias, ikat_divider, ikat_iodiv, two ikat_comparator, ikat_levels | about 194,000 | estimate |
+| ikat_ctrl | 782 of cells in a 140 x 140 um block | synthesis, and the flow's floorplan |
+| Whole macro | about 280,000 (0.28 mm²) | estimate |
 
-The four undrawn blocks are estimated from the gate, resistor and capacitor areas (W x L) in their schematics, 16,900 um² in all, times the ratio of drawn area to the same device area in the drawn core (43,392 um² for 8,660 um², so 5.0). The comparator's hysteresis and replica resistors (7,900 um² of rppd) and the bias block's capacitors (3,500 um²) make up most of it. The ratio counts the core's npn13G2 units as no device area, so the estimate errs high. The whole-macro figure adds ikat_ctrl's 140 x 140 um block and 10 % for wiring between blocks. It is an estimate, not a drawn figure.
+The undrawn blocks are estimated from the gate, resistor and capacitor areas (W x L, every segment of a folded resistor counted) in their schematics, 38,900 um² in all, times the ratio of drawn area to the same device area in the drawn core (43,392 um² for 8,660 um², so 5.0). The two comparators' hysteresis, tap and well resistors (about 10,000 um² of rppd each) and the bias block's resistors and capacitors (10,500 um²) make up most of it. The ratio counts the core's npn13G2 units as no device area, so the estimate errs high. The whole-macro figure adds ikat_ctrl's 140 x 140 um block and 10 % for wiring between blocks. It is an estimate, not a drawn figure.
 
 ![Drawn bandgap core and amplifier](core_layout.png)
 
