@@ -12,7 +12,7 @@ HELD = {"pad": monitor.PAD,
 def measurement(setting):
     falls = {}
     for name, force in HELD.items():
-        falls[name], _ = monitor.trips(setting, monitor.MID_CODE, rising=False, force=force)
+        falls[name] = monitor.trips(setting, monitor.MID_CODE, rising=False, force=force).fall
         print(f"force_leak: FORCE {name}, falling trip {falls[name] * 1e3:.3f} mV", flush=True)
     return {"trip_fall_mv": falls["pad"] * 1e3,
             "shift_low_mv": (falls["low"] - falls["pad"]) * 1e3,
