@@ -101,7 +101,8 @@ def code_pins(changes, prefix=CORE_PINS, edge=1e-6):
     lines = []
     for position, bit in enumerate("43210"):
         level = bits(changes[0][1])[position]
-        points = [(0.0, level)]
+        # a set pin rises with VDDIO's power-up ramp
+        points = [(0.0, 0), (IO_RAMP, level)]
         for moment, code in changes[1:]:
             new = bits(code)[position]
             if new != level:
@@ -547,15 +548,21 @@ def trips(setting, code, temp=None, vdd=None, rising=True, output="por_n", test_
     return Trips(**measured)
 
 
+SETTLED = 5e-6          # s, into a measuring window before a crossing counts as the slow ramp's
+
+
 def windowed_trip(plot, channel, output, edge, mark, lead=LEAD):
-    """The channel's trip read on output in a measuring window, which must lie inside the window's ramp."""
-    found = channel_trip(plot, channel, output, edge, mark[0], lead)
+    """The channel's trip read on output in a measuring window.
+
+    The crossing must come at least SETTLED into the window and before its end, so that an output that
+    flipped during the fast edge into the window, because the window sat past the trip, fails.
+    """
     time, rail = plot["time"], plot[f"v({channel.rail})"]
-    ends = sorted(measure.value_at(time, rail, moment) for moment in mark)
-    if not ends[0] <= found <= ends[1]:
-        raise measure.MeasureError(f"{channel.prefix}{edge} trip {found * 1e3:.2f} mV lies outside its window, "
-                                   f"{ends[0] * 1e3:.2f} to {ends[1] * 1e3:.2f} mV")
-    return found
+    moment = measure.crossing(time, plot[f"v({output})"] - 0.5 * plot["v(vcore)"], 0.0, edge, mark[0])
+    if not mark[0] + SETTLED <= moment <= mark[1]:
+        raise measure.MeasureError(f"{channel.prefix}{edge} crossing at {moment * 1e6:.1f} us lies outside its window, "
+                                   f"{(mark[0] + SETTLED) * 1e6:.1f} to {mark[1] * 1e6:.1f} us")
+    return measure.value_at(time, rail, moment - lead)
 
 
 def edges(time, rail, output, start=0.0, end=None):
