@@ -101,7 +101,7 @@ Trim each die at 27 C and 3.3 V, then hold both codes over temperature and suppl
 5. Before you lower TEST_MODE, check that CMP_OUT is high with TEST_SEL low and with TEST_SEL high. Then lower TEST_MODE.
 6. Fix the codes on the TRIM and TRIMIO pins.
 
-With 10 V/s at VCORE (25 V/s at VDDIO) the comparator lags the ramp by well under 0.5 mV at its input. A tester's pin of 50 pF on FORCE, even undriven, loads the core tap, so ramp VCORE at 2.5 V/s or slower while it is connected. A trim reading assumes that the tester's pin on FORCE leaks no more than 1 nA in either direction. That leakage flows through the core tap (about 300 kOhm) and moves the VCORE trip that CMP_OUT shows by about 0.8 mV per nA at the rail. The VDDIO channel has no test pin and no such error.
+With 10 V/s at VCORE (25 V/s at VDDIO) the comparator lags the ramp by well under 0.5 mV at its input. A tester's pin of 50 pF on FORCE, even undriven, loads the core tap, so ramp VCORE at 2.5 V/s or slower while it is connected. A trim reading assumes that the tester's pin on FORCE leaks no more than 1 nA in either direction. That leakage flows through the core tap (about 300 kOhm) and moves the VCORE trip that CMP_OUT shows by 0.37 to 0.81 mV per nA at the rail over the corners, so with 1 nA the test-mode reading stays within the ±1 mV of testmode_trip. The VDDIO channel has no test pin and no such error.
 
 ## Test mode: force and sense
 
