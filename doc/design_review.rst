@@ -388,6 +388,13 @@ second threshold, with these departures:
   and the step law, where the tester's procedure measures the predicted
   code and its neighbours; the divider testbench holds the step of every
   code.
+- The sequencing testbench's 20 ms ramp keeps its slope (165 V/s) from
+  2.2 V to the rail and moves as the 10 us ramp does below 2.2 V, where the
+  lockout holds ready low (note "Long VDDIO ramps stalled with a large
+  step").
+- The supply-current testbench meters each block's VDDIO pin and prints
+  each channel's share (core_ua, io_ua) beside the shared blocks'
+  (shared_ua).
 
 .. list-table::
    :header-rows: 1
