@@ -15,4 +15,4 @@ Runs without a figure at slow_cold: slow_cold_sample_6.
 
 Made from commit a65e10a.
 
-The two runs without a figure stopped at 125 C, where each bracket of VDDIO spans 140 mV about the trip that the step law gives for the held code. Sample 16 at fast_hot trips at 2632.5 mV at code 16 and is held at code 25, whose law trip is 2874 mV; its trimmed trip at 125 C lay under the bracket's span, and ngspice's measure of the bracket failed. Sample 6 at slow_cold (2784.5 mV at code 16, held at code 13) failed the same way in its measuring window. A bracket centred on 2.750 V for a trimmed code would reach both; it was not rerun.
+The two runs without a figure stopped at 125 C. Each bracket of VDDIO spans 140 mV about the trip that the step law gives for the held code. Sample 16 at fast_hot trips at 2632.5 mV at code 16 and is held at code 25, whose law trip is 2874 mV, so its trimmed trip at 125 C lay under the bracket's span and ngspice's measure of the bracket found no crossing. Sample 6 at slow_cold (2784.5 mV at code 16, held at code 13) stopped because por_n did not fall inside its measuring window at 125 C; that run's waveforms were not read for the cause. A bracket centred on 2.750 V for a trimmed code would reach sample 16; neither sample was rerun.
