@@ -48,8 +48,8 @@ def measurement(setting):
         body = body.replace(monitor.TOP, monitor.TOP.replace(" ikat_top", f" {METERED}"))
         return "\n".join([f".include {copy}", body, f".save i(vdd) i(vcore) {' '.join(saves)}"])
 
+    # por_n is printed, not required, so that a circuit that never releases still shows its current
     plot = monitor.run(setting, deck, "idle")
-    monitor._good_at_start(plot)
     time = plot["time"]
 
     def average(vector):

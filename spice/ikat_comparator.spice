@@ -128,4 +128,7 @@ xcw16 wellq vss cparasitic c=10f
 * multiplies the hysteresis at its rail by 2.5.
 xrh rhtop htap vss rppd w=1u l=119u b=55
 xrx htap vss vss rppd w=1u l=119u b=17
+* 1 pF across the tap resistor, so that above 300 kHz the VDDIO instance's replica loop sees Rh alone as
+* the core instance's does; its phase margin at fast_hot and 125 C was 54.8 degrees without it
+xchtap htap vss cap_cmim w=26u l=26u
 .ends ikat_comparator

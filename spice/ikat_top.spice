@@ -10,6 +10,11 @@ xiodiv vddio vss trimio4 trimio3 trimio2 trimio1 trimio0 vsense_io ikat_iodiv
 xcmpio vddio vss vsense_io vref ready ib_io force_hv htap_io ok_io_hv cmp_io_hv ikat_comparator
 xlevels vddio vcore vss ib_lvl ok_hv ok_io_hv cmp_hv cmp_io_hv force_en por_n cmp_raw cmp_io_raw force_hv ikat_levels
 
+* vref filter beside the core's own 5 pF
+* Two comparators' input pairs couple their filtered wells into vref, and a 1 us VDDIO step from 3.0 to
+* 3.6 V kicked vref by 7.7 mV at fast_hot, enough to trip the core comparator 20 mV above its trip.
+xcvref vref vss cap_cmim w=82u l=82u
+
 * wire loads between blocks
 xcw0 vref vss cparasitic c=30f
 xcw1 vsense vss cparasitic c=10f

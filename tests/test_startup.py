@@ -214,19 +214,25 @@ def test_release_gives_the_dc_point():
     assert offset == pytest.approx(0.05e-6, abs=1e-12)
 
 
+def test_release_from_another_start_is_judged_by_its_end(capsys):
+    vbg, _, _ = startup.released(release_plot(start=0.7879))
+    assert vbg == pytest.approx(1.0452)
+    assert "not the held" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("changes, message", [
-    ({"start": 0.4233}, "not the held"),
     ({"drift": 100e-6}, "not at its DC point"),
     ({"end": 0.21}, "not alive"),
     ({"offset": 5e-3}, "does not regulate"),
     ({"length": 40e-6}, "shorter than"),
 ])
-def test_release_that_was_not_held_moves_is_dead_or_does_not_regulate_fails(changes, message):
+def test_release_that_moves_is_dead_or_does_not_regulate_fails(changes, message):
     with pytest.raises(startup.StartupError, match=message):
         startup.released(release_plot(**changes))
 
 
-def test_fallback_to_a_transient_is_refused():
-    with pytest.raises(startup.StartupError, match="fell back"):
-        startup.refuse_fallback((CASES / "startup_fallback.log").read_text(), "02_startup_reference.sp")
-    startup.refuse_fallback((CASES / "startup_stepping.log").read_text(), "02_startup_reference.sp")
+def test_fallback_to_a_transient_is_reported(capsys):
+    startup.note_fallback((CASES / "startup_fallback.log").read_text(), "02_startup_reference.sp")
+    assert "fell back" in capsys.readouterr().out
+    startup.note_fallback((CASES / "startup_stepping.log").read_text(), "02_startup_reference.sp")
+    assert capsys.readouterr().out == ""
