@@ -448,6 +448,22 @@ second threshold, with these departures:
      - lesser
      - None needed.
      - io_replica_phase_margin at every corner and temperature.
+   * - P8
+     - Found in CI: a 1 us VDDIO step from 3.0 to 3.6 V kicked vref by 7.7 mV
+       at fast_hot, through both comparators' filtered wells, and tripped the
+       core comparator 20 mV above its trip (vddio_step_good and
+       vddio_ripple failed there).
+     - serious
+     - 10 pF of cmim on vref in ikat_top beside the core's 5 pF (note "A VDDIO
+       step tripped the core comparator at fast_hot"). The start-up settling
+       at slow_cold rose to 45 us, under its 50 us limit.
+     - vddio_step_good and vddio_ripple at every corner; startup.
+   * - P9
+     - Found in CI: the VDDIO replica loop, with Rh's tap open, had 54.8
+       degrees at fast_hot and 125 C.
+     - serious
+     - 1 pF across the tap resistor (xchtap), which the core instance shorts.
+     - io_replica_phase_margin at every corner and temperature.
    * - P7
      - A planted fault in the new channel.
      - lesser

@@ -28,57 +28,75 @@ ikat_levels: ok_hv, ok_io_hv ─► por_n; cmp_hv, cmp_io_hv ─► cmp_raw, cmp
 
 ## Results
 
-The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit 9d91629 with an empty HOME, on 2026-12-25; it finished in 1,212 s by its own count. The rows core_vbg and ea_offset and the DRC, LVS and area figures come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other four blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Every one of the 67 command-bench runs that simulate the monitor took its figures on the first attempt. The rows that the earlier runs on commits 551713e and bf71fdf also measured gave the same figures there. A second run of `.ci/run` on a clean clone of commit 026c51e, whose changes since 9d91629 share the layout-picture code and the command wrapper and add documents, gave the same figures, verdicts and first attempts in 1,171 s. The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit fb57b7c with an empty HOME, on 2026-12-26: SIGNOFF PASS for both configurations, 57 of 57 rows of signoff/ikat.toml, every planted fault caught, in 2,409 s by its own count. The rows core_vbg and ea_offset come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Stretch rows gate nothing; the two that are missed stand in signoff/pending with their best figures. The run's CPU time was not counted: .ci/run's line for it read 0 core-minutes, because it took `times` from a subshell (signoff/pending). Over 2,409 s with the 8 cores busy for most of it, the run took well over the 180 core-minutes of the budget. The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| monitor_typical, falling trip at code 16 | 1005 to 1155 mV | 1080.0 mV | tt, 27 C | met |
-| monitor_corners, falling trip at code 16 | 985 to 1175 mV | 1073.7 to 1085.9 mV | corners | met |
-| trip_after_trim, error from 1.080 V over 3.0 to 3.6 V | ±18 mV | -3.14 to +3.17 mV | corners | met |
-| supply_shift over 3.0 to 3.6 V | at most 6 mV | 0.0002 to 0.009 mV | corners | met |
-| untrimmed_spread, one sigma, 30 mismatch samples | at most 25 mV | 11.2 mV (30 samples, 1052.9 to 1105.0 mV) | tt | met (also the 16.67 mV stretch) |
-| hysteresis at the rail | 15 to 35 mV | 25.1 to 26.2 mV | corners | met |
-| reset_delay, rail 50 mV under the trip | at most 2 us | 0.56 to 1.29 us | corners | met |
-| phase_margin, bandgap loop, Tian double injection | at least 55 deg | 82.6 to 84.7 deg | corners | met |
-| phase_margin_mismatch, 30 samples | every sample at least 55 deg | 83.5 to 84.8 deg | tt | met |
-| replica_phase_margin, comparator replica loop | at least 55 deg | 68.5 to 71.8 deg | corners | met |
-| startup, bias and vref settled after a 10 us ramp | at most 50 us | 19.6 to 27.9 us | corners | met |
-| ready_after_settle | at least 0 us | 60.1 to 145.9 us | corners | met |
-| supply_current from VDDIO | at most 40 uA | 16.5 uA | tt | met |
-| saturation_margin, least Vds - Vdsat or Vce - Vce,sat | at least 50 mV | 113.3 to 208.1 mV | corners | met |
-| vddio_sequencing, por_n high with VCORE at 1.00 V | 0 us | 0 us | corners | met |
-| vcore_sequencing, por_n high below 1.062 V, FORCE at 0.7 V | 0 us | 0 us | corners | met |
-| collapse_delay, rail collapsing to 0.6 V at 1 V/us | at most 2 us | 0.52 to 1.01 us | corners | met |
-| testmode_trip, CMP_OUT trip minus normal trip, FORCE as a tester's pin | ±1 mV | -0.81 to -0.36 mV | corners | met |
-| testmode_step, step per code in test mode | 5.5 to 7.5 mV | 6.71 to 6.90 mV | corners | met |
-| force_sense, FORCE driven from 100 Ohm at the flip minus vsense at the normal trip | ±0.5 mV | -0.076 to -0.059 mV | corners | met |
-| single_edges, por_n edges in the slow-ramp run | exactly 2 | 2 | corners | met |
-| vddio_step_good, vddio_step_reset, 3.0 to 3.6 V steps in 1 us | 0 us | 0 us | corners | met |
-| vddio_ripple, 150 mV at 100 kHz, 1 MHz and 10 MHz | 0 us | 0 us | corners | met |
-| rail_order, VDDIO ramped with the rail between its trips | 0 us | 0 us | corners | met |
-| core_vbg, drawn core (signoff/ikat_core.toml) | 1.025 to 1.060 V | 1.0358 to 1.0452 V | corners | met |
-| ea_offset, drawn amplifier (signoff/ikat_core.toml) | ±2 mV | 0.00013 mV or less | corners | met |
-| model_agreement, model minus transistor falling trip at code 16 | ±4 mV | -0.14 to -0.02 mV | corners | met |
-| model_trim_stretch, model's trimmed error, worst of 1,000 samples | ±10 mV (stretch) | -15.8 to +11.5 mV | corners | missed, a stretch row |
-| divider_mid_trip, trip at code 16 from the divider's ratio | 1.075 to 1.085 V | 1.0800 to 1.0802 V | corners | met |
-| logic_bench, logic_reset_known, ikat_ctrl in Icarus | 0 failures, 0 unknown | 0, 0 (8 cases) | RTL | met |
-| flow_routed, stock OpenROAD flow | 0 violations | 0 | routed | met |
-| flow_setup_slow, flow_hold_slow (1.08 V, 125 C, 5 % derate) | at least 0 ns | 11.49 ns, 0.374 ns | routed | met |
-| flow_setup_fast, flow_hold_fast (1.32 V, -40 C, 5 % derate) | at least 0 ns | 11.78 ns, 0.128 ns | routed | met |
-| logic_brownout_delay, with ikat_ctrl in d_cosim | at most 2 us | 0.56 to 1.26 us | corners | met |
-| logic_release, logic_power_up_release, CLK edges from por_n to RST_N | 65 to 67 | 66 | corners | met |
-| logic_clock_stopped, RST_N high with CLK stopped | 0 us | 0 us | corners | met |
-| logic_testmode_exit, RST_N low through test mode and its exit | 0 us | 0 us | corners | met |
+| monitor_typical | 1005 to 1155 mV | 1080 mV | tt | met |
+| monitor_corners | 985 to 1175 mV | 1074 to 1086 mV | corners | met |
+| trip_after_trim | ±18 mV | -3.245 to 3.232 mV | corners | met |
+| supply_shift | at most 6 mV | 0.0005978 to 0.007179 mV | corners | met |
+| untrimmed_spread | at most 25 mV | 14.28 mV | tt, 30 samples | met |
+| untrimmed_spread_stretch | at most 16.67 mV | 14.28 mV | tt, 30 samples | met (stretch) |
+| hysteresis | 15 to 35 mV | 25.05 to 26.1 mV | corners | met |
+| reset_delay | at most 2 us | 0.5249 to 1.238 us | corners | met |
+| phase_margin | at least 55 deg | 82.66 to 84.5 deg | corners | met |
+| startup | at most 50 us | 31.23 to 45.26 us | corners | met |
+| supply_current | at most 40 uA | 21.68 uA | tt | met |
+| model_agreement | ±4 mV | -0.06496 to -0.003732 mV | corners | met |
+| model_trim_stretch | ±10 mV | -14.57 to -12.61 mV | corners | missed on the schematic (stretch) |
+| logic_bench | at most 0 | 0  | tt | met |
+| logic_reset_known | at most 0 | 0  | tt | met |
+| flow_routed | at most 0 | 0  | tt | met |
+| flow_setup_slow | at least 0 ns | 11.36 ns | tt | met |
+| flow_hold_slow | at least 0 ns | 0.3703 ns | tt | met |
+| flow_setup_fast | at least 0 ns | 11.74 ns | tt | met |
+| flow_hold_fast | at least 0 ns | 0.1266 ns | tt | met |
+| vddio_sequencing | at most 0 us | 0 us | corners | met |
+| vcore_sequencing | at most 0 us | 0 us | corners | met |
+| ready_after_settle | at least 0 us | 49.01 to 129.8 us | corners | met |
+| collapse_delay | at most 2 us | 0.5124 to 0.9999 us | corners | met |
+| testmode_trip | ±1 mV | -0.7795 to -0.3421 mV | corners | met |
+| testmode_step | 5.5 to 7.5 mV | 6.468 to 6.54 mV | corners | met |
+| force_sense | ±0.5 mV | -0.07614 to -0.05925 mV | corners | met |
+| single_edges | 2 | 2  | corners | met |
+| vddio_step_good | at most 0 us | 0 us | corners | met |
+| vddio_step_reset | at most 0 us | 0 us | corners | met |
+| vddio_ripple | at most 0 us | 0 us | corners | met |
+| rail_order | at most 0 us | 0 us | corners | met |
+| replica_phase_margin | at least 55 deg | 58.2 to 64.55 deg | corners | met |
+| phase_margin_mismatch | at least 55 deg | 83.57 to 84.85 deg | tt, 30 samples | met |
+| saturation_margin | at least 50 mV | 116 to 206.5 mV | corners | met |
+| startup_vref_dc | ±2 mV | 0.02831 to 0.06486 mV | corners | met |
+| divider_mid_trip | 1.075 to 1.085 V | 1.08 to 1.08 V | corners | met |
+| logic_brownout_delay | at most 2 us | 0.5246 to 1.208 us | corners | met |
+| logic_release | 65 to 67 | 66  | corners | met |
+| logic_power_up_release | 65 to 67 | 66  | corners | met |
+| logic_clock_stopped | at most 0 us | 0 us | corners | met |
+| logic_testmode_exit | at most 0 us | 0 us | corners | met |
+| io_divider_mid_trip | 2.736 to 2.764 V | 2.748 to 2.751 V | corners | met |
+| io_monitor_corners | 2724 to 2790 mV | 2732 to 2766 mV | corners | met |
+| io_untrimmed_spread | at most 45 mV | 35.82 mV | tt, 30 samples | met |
+| io_trip_after_trim | ±55 mV | -4.4 to 3.347 mV | corners | met |
+| io_trip_after_trim_stretch | ±27.5 mV | -4.4 to 3.347 mV | corners | met (stretch) |
+| io_hysteresis | 30 to 70 mV | 49.24 to 50.74 mV | corners | met |
+| io_single_edges | 2 | 2  | corners | met |
+| io_reset_delay | at most 2 us | 0.06707 to 0.6187 us | corners | met |
+| io_replica_phase_margin | at least 55 deg | 55.26 to 62.16 deg | corners | met |
+| power_orders | at most 0 | 0  | corners | met |
+| io_power_up | at least 0 mV | 51.96 to 53.61 mV | corners | met |
+| cross_kick | at most 0 | 0  | corners | met |
+| supply_current_both | at most 25 uA | 21.68 uA | tt | met |
+| model_agreement_io | ±10 mV | -0.3898 to -0.1248 mV | corners | met |
+| model_io_trim | ±55 mV | -33.17 to -26.04 mV | corners | met |
+| model_io_trim_stretch | ±27.5 mV | -33.17 to -26.04 mV | corners | missed on the schematic (stretch) |
+| logic_io_testmode_exit | at most 0 us | 0 us | corners | met |
+| logic_io_sweep | at most 0 us | 0 us | corners | met |
+| io_testmode_trip | ±3 mV | -0.01119 to -0.001592 mV | corners | met |
+| core_vbg | 1.025 to 1.06 V | 1.036 to 1.045 V | corners | met |
+| ea_offset | ±2 mV | -1.104e-06 to 0.0001313 mV | corners | met |
 
-Printed figures without a row, from the same run: vsense and vref move 7.5 to 8.6 mV and 3.8 to 4.9 mV peak to peak under 150 mV of 1 MHz ripple on VDDIO; the comparator kicks vref by -2.9 to -4.0 mV when it decides and +4.1 to +5.5 mV when it releases; with the rail 20 mV under its falling trip, por_n peaks at 16 uV or less while VDDIO ramps. The model bench gives a yield of 100 % of 1,000 trimmed samples inside ±18 mV at every corner, and a noise estimate of 0.20 to 1.04 mV at 3 sigma at the rail from .noise.
-
-flow.violations adds the detailed router's violations, the platform's KLayout DRC deck, antenna nets from check_antennas and slew, capacitance and fanout violations at both corners. The deck's 15 global density and coverage rules (Activ, GatPoly and Metal1 to TopMetal2, some over 800 x 800 um windows) are left out of that count and printed by the flow bench: they judge a whole die after its fill, and a 140 um block without fill cannot meet them. DRC and LVS of the routed block by IHP's full decks were not run, since the flow's `make lvs` fails as installed.
-
-The drawn core passes DRC (kit deck, zero errors) and LVS (ikat_bgcore 146 devices, ikat_ea 25) in signoff, and its planted layout fault is refused by LVS. signoff's area figures are 24,696 um² for ikat_bgcore and 18,696 um² for ikat_ea. layout/rules.py finds no LU.b or wide-metal spacing violation; the farthest N+ point from a substrate tie is 5.0 um. The drawn core is shown in doc/core_layout.png.
-
-The verdicts of that run were SIGNOFF PASS for signoff/ikat.toml and for signoff/ikat_core.toml, and every planted fault (the bias string, the divider's top string, the short stretch of ikat_ctrl, and the mirrored layout) was caught. The stretch row model_trim_stretch is missed and printed, as the post-trim budget expected, and gates nothing. The open items, each with its reason, are in signoff/pending, which CI prints at the end of its run. The previous full run, on commit fe39fc7, took about 48 minutes, most of it in repeats of runs that stalled at the comparator's Schmitt trigger, which is now a plain inverter.
-
-Runs outside CI are recorded under doc/, each naming its commit: doc/loop_points.md and doc/saturation_margins.md (fifteen points, every point met), doc/review_runs.md (the review's corner runs and the crossings), and doc/trim_mismatch.md, 30 mismatch samples trimmed at 27 C and held at -40 and 125 C over 3.0 to 3.6 V: worst trimmed error -7.75 mV at fast_hot and -9.48 mV at slow_cold, 3 sigma 9.0 and 13.5 mV, every sample inside ±18 mV.
+Runs outside CI are recorded under doc/, each naming its commit: doc/loop_points.md and doc/saturation_margins.md (fifteen points, before the second channel), doc/review_runs.md (the review's corner runs and the crossings, before the second channel), doc/trim_mismatch.md (30 mismatch samples trimmed at 27 C and held at -40 and 125 C over 3.0 to 3.6 V, before the second channel: worst trimmed error -7.75 mV at fast_hot and -9.48 mV at slow_cold, every sample inside ±18 mV), and doc/io_trim_mismatch.md (the VDDIO trip of 30 samples trimmed at 27 C and held at -40 and 125 C, commit a65e10a: worst -24.0 mV at fast_hot and +27.5 mV at slow_cold, 3 sigma 33.0 and 38.7 mV, every sample with a figure inside ±55 mV, one run at each corner without a figure). The VDDIO trip's untrimmed sigma of 35.8 mV needs ±143 mV of trim at 4 sigma beside the corners' 2732 to 2766 mV, inside the range of 2544 to 2970 mV. The ripple run with the VDDIO trip trimmed to the top of its window (`scripts/review_runs.py --cases P3`) was not run.
 
 ## Ports
 

@@ -36,51 +36,71 @@ Each row below is a row of the sign-off configurations, with its minimum and max
 
 <!-- electrical table: written by scripts/datasheet_table.py, do not edit by hand -->
 
-Figures from the run of .ci/run on a clean clone of commit 9d91629 with an empty HOME, on 2026-12-25 (1,212 s by its own count).
+Figures from the run of .ci/run on a clean clone of commit fb57b7c with an empty HOME, on 2026-12-26 (2,409 s by its own count).
 
 | Row | Figure | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | monitor_typical | falling trip, mid trim code, untrimmed | 1080 | 1080 | 1080 | 1005 to 1155 | mV | schematic, core extracted |
 | monitor_corners | falling trip, mid trim code, inside the trim range | 1074 | 1080 | 1086 | 985 to 1175 | mV | schematic, core extracted |
-| trip_after_trim | falling trip error from 1.080 V after trim, worst over 3.0 to 3.6 V | -3.14 | 0.004604 | 3.166 | ±18 | mV | schematic, core extracted |
-| supply_shift | falling trip shift over 3.0 to 3.6 V | 0.000237 | 0.001818 | 0.00927 | ≤ 6 | mV | schematic, core extracted |
-| untrimmed_spread | untrimmed falling trip, one sigma of the mismatch run (3 sigma under 75 mV) | 11.21 |  | 11.21 | ≤ 25 | mV | schematic, core extracted |
-| untrimmed_spread_stretch (stretch) | untrimmed falling trip, one sigma (3 sigma under 50 mV) | 11.21 |  | 11.21 | ≤ 16.67 | mV | schematic, core extracted |
-| hysteresis | rising minus falling trip, referred to the rail | 25.09 | 25.58 | 26.15 | 15 to 35 | mV | schematic, core extracted |
-| reset_delay | rail 50 mV below the falling trip to reset asserted | 0.5606 | 0.7935 | 1.287 | ≤ 2 | us | schematic, core extracted |
-| phase_margin | bandgap loop through the error amplifier, Tian double injection | 82.64 | 83.73 | 84.74 | ≥ 55 | deg | schematic, core extracted |
-| startup | bias and 0.600 V reference settled after a 10 us I/O-rail ramp | 19.63 | 22.6 | 27.91 | ≤ 50 | us | schematic, core extracted |
-| supply_current | current from the 3.3 V rail, idle | 16.51 | 16.51 | 16.51 | ≤ 40 | uA | schematic, core extracted |
-| model_agreement | model minus transistor falling trip at the same corner and code | -0.1379 | -0.059 | -0.02243 | ±4 | mV | model, from block runs with the core extracted |
-| model_trim_stretch (stretch) | model trip error after trim, worst over temperature, supply and its mismatch samples | -15.79 | -12.03 | 11.55 | ±10 | mV | model, from block runs with the core extracted |
+| trip_after_trim | falling trip error from 1.080 V after trim, worst over 3.0 to 3.6 V | -3.245 | -0.04762 | 3.232 | ±18 | mV | schematic, core extracted |
+| supply_shift | falling trip shift over 3.0 to 3.6 V | 0.0005978 | 0.001377 | 0.007179 | ≤ 6 | mV | schematic, core extracted |
+| untrimmed_spread | untrimmed falling trip, one sigma of the mismatch run (3 sigma under 75 mV) | 14.28 |  | 14.28 | ≤ 25 | mV | schematic, core extracted |
+| untrimmed_spread_stretch (stretch) | untrimmed falling trip, one sigma (3 sigma under 50 mV) | 14.28 |  | 14.28 | ≤ 16.67 | mV | schematic, core extracted |
+| hysteresis | rising minus falling trip, referred to the rail | 25.05 | 25.53 | 26.1 | 15 to 35 | mV | schematic, core extracted |
+| reset_delay | rail 50 mV below the falling trip to reset asserted | 0.5249 | 0.7589 | 1.238 | ≤ 2 | us | schematic, core extracted |
+| phase_margin | bandgap loop through the error amplifier, Tian double injection | 82.66 | 83.99 | 84.5 | ≥ 55 | deg | schematic, core extracted |
+| startup | bias and 0.600 V reference settled after a 10 us I/O-rail ramp | 31.23 | 37.31 | 45.26 | ≤ 50 | us | schematic, core extracted |
+| supply_current | current from the 3.3 V rail, idle | 21.68 | 21.68 | 21.68 | ≤ 40 | uA | schematic, core extracted |
+| model_agreement | model minus transistor falling trip at the same corner and code | -0.06496 | -0.03362 | -0.003732 | ±4 | mV | model, from block runs with the core extracted |
+| model_trim_stretch (stretch) | model trip error after trim, worst over temperature, supply and its mismatch samples | -14.57 | -13.94 | -12.61 | ±10 | mV | model, from block runs with the core extracted |
 | logic_bench | failed checks of the self-checking bench | 0 | 0 | 0 | ≤ 0 |  | RTL in Icarus |
 | logic_reset_known | outputs unknown after reset in Icarus | 0 | 0 | 0 | ≤ 0 |  | RTL in Icarus |
 | flow_routed | routing, DRC and antenna violations of the stock flow | 0 | 0 | 0 | ≤ 0 |  | routed netlist, OpenSTA |
-| flow_setup_slow | setup slack at the slow corner with 5% derate | 11.49 | 11.49 | 11.49 | ≥ 0 | ns | routed netlist, OpenSTA |
-| flow_hold_slow | hold slack at the slow corner with 5% derate | 0.3743 | 0.3743 | 0.3743 | ≥ 0 | ns | routed netlist, OpenSTA |
-| flow_setup_fast | setup slack at the fast corner with 5% derate | 11.78 | 11.78 | 11.78 | ≥ 0 | ns | routed netlist, OpenSTA |
-| flow_hold_fast | hold slack at the fast corner with 5% derate | 0.1283 | 0.1283 | 0.1283 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_setup_slow | setup slack at the slow corner with 5% derate | 11.36 | 11.36 | 11.36 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_hold_slow | hold slack at the slow corner with 5% derate | 0.3703 | 0.3703 | 0.3703 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_setup_fast | setup slack at the fast corner with 5% derate | 11.74 | 11.74 | 11.74 | ≥ 0 | ns | routed netlist, OpenSTA |
+| flow_hold_fast | hold slack at the fast corner with 5% derate | 0.1266 | 0.1266 | 0.1266 | ≥ 0 | ns | routed netlist, OpenSTA |
 | vddio_sequencing | por_n high with VCORE at 1.00 V under VDDIO ramps of 10 us and 1 ms and a sag to 1.5 V | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
 | vcore_sequencing | por_n high below 1.062 V while VCORE ramps over 1 ms with FORCE at 0.7 V | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
-| ready_after_settle | ready rises after the bias and vref have settled | 60.06 | 97.71 | 145.9 | ≥ 0 | us | schematic, core extracted |
-| collapse_delay | reset from the rail passing 1.03 V while it collapses to 0.6 V at 1 V/us | 0.5215 | 0.7297 | 1.006 | ≤ 2 | us | schematic, core extracted |
-| testmode_trip | falling trip read on CMP_OUT in test mode, FORCE undriven, minus the normal-mode trip | -0.805 | -0.5621 | -0.359 | ±1 | mV | schematic, core extracted |
-| testmode_step | trip step per code read in test mode between codes 16 and 20 | 6.709 | 6.793 | 6.896 | 5.5 to 7.5 | mV | schematic, core extracted |
-| force_sense | FORCE driven from 100 Ohm at the cmp_raw flip, minus vsense at the normal-mode falling trip | -0.07643 | -0.06591 | -0.05946 | ±0.5 | mV | schematic, core extracted |
+| ready_after_settle | ready rises after the bias and vref have settled | 49.01 | 83.81 | 129.8 | ≥ 0 | us | schematic, core extracted |
+| collapse_delay | reset from the rail passing 1.03 V while it collapses to 0.6 V at 1 V/us | 0.5124 | 0.7234 | 0.9999 | ≤ 2 | us | schematic, core extracted |
+| testmode_trip | falling trip read on CMP_OUT in test mode, FORCE undriven, minus the normal-mode trip | -0.7795 | -0.5438 | -0.3421 | ±1 | mV | schematic, core extracted |
+| testmode_step | trip step per code read in test mode between codes 16 and 20, 1 nA into FORCE at both | 6.468 | 6.497 | 6.54 | 5.5 to 7.5 | mV | schematic, core extracted |
+| force_sense | FORCE driven from 100 Ohm at the cmp_raw flip, minus vsense at the normal-mode falling trip | -0.07614 | -0.0657 | -0.05925 | ±0.5 | mV | schematic, core extracted |
 | single_edges | por_n edges in the slow-ramp run, one falling and one rising | 2 | 2 | 2 | 2 |  | schematic, core extracted |
 | vddio_step_good | por_n low while VDDIO steps between 3.0 and 3.6 V in 1 us, rail 20 mV above the falling trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
 | vddio_step_reset | por_n high while VDDIO steps between 3.0 and 3.6 V in 1 us after a trip, rail 10 mV below the rising trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
-| vddio_ripple | por_n low under 150 mV of VDDIO ripple at 100 kHz, 1 MHz and 10 MHz, rail 12 mV above the falling trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
+| vddio_ripple | por_n low under 150 mV of ripple at the VDDIO pin at 100 kHz, 1 MHz and 10 MHz, rail 12 mV above the falling trip | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
 | rail_order | por_n high while VDDIO ramps up in 10 us with the rail between its falling and rising trips | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted |
-| replica_phase_margin | comparator replica loop that forces vref across Rh, Tian double injection, worse of hysteresis on and off | 68.54 | 70.38 | 71.78 | ≥ 55 | deg | schematic, core extracted |
-| phase_margin_mismatch | bandgap loop through the error amplifier, every mismatch sample | 83.45 |  | 84.81 | ≥ 55 | deg | schematic, core extracted |
-| saturation_margin | least Vds - Vdsat of every MOS and Vce - Vce,sat of every npn13G2 meant to be saturated, idle and balanced | 113.3 | 208.1 | 208.1 | ≥ 50 | mV | schematic, core extracted |
-| divider_mid_trip | falling trip at code 16 from the divider's tap ratio against an exact 0.600 V, so within a step of 1.080 V | 1.0800 | 1.0800 | 1.0802 | 1.075 to 1.085 | V | schematic |
-| logic_brownout_delay | rst_n low after the rail falls 50 mV under its trip, with ikat_ctrl acting | 0.5571 | 0.7814 | 1.258 | ≤ 2 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| replica_phase_margin | comparator replica loop that forces vref across Rh, Tian double injection, worse of hysteresis on and off | 58.2 | 61.8 | 64.55 | ≥ 55 | deg | schematic, core extracted |
+| phase_margin_mismatch | bandgap loop through the error amplifier, every mismatch sample | 83.57 |  | 84.85 | ≥ 55 | deg | schematic, core extracted |
+| saturation_margin | least Vds - Vdsat of every MOS and Vce - Vce,sat of every npn13G2 meant to be saturated, idle and balanced | 116 | 206.5 | 206.5 | ≥ 50 | mV | schematic, core extracted |
+| startup_vref_dc | settled vref after a 10 us VDDIO ramp minus the DC vref of the reference alone at the corner | 0.02831 | 0.05011 | 0.06486 | ±2 | mV | schematic, core extracted |
+| divider_mid_trip | falling trip at code 16 from the divider's tap ratio against an exact 0.600 V, so within a step of 1.080 V | 1.0799 | 1.0800 | 1.0802 | 1.075 to 1.085 | V | schematic |
+| logic_brownout_delay | rst_n low after the rail falls 50 mV under its trip, with ikat_ctrl acting | 0.5246 | 0.7521 | 1.208 | ≤ 2 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
 | logic_release | CLK edges from por_n rising after a brown-out to rst_n rising: 2 synchronising and 64 stretch, one either way for the phase of por_n | 66 | 66 | 66 | 65 to 67 |  | schematic, core extracted, ikat_ctrl RTL in d_cosim |
 | logic_power_up_release | CLK edges from por_n rising at power-up to rst_n rising | 66 | 66 | 66 | 65 to 67 |  | schematic, core extracted, ikat_ctrl RTL in d_cosim |
 | logic_clock_stopped | rst_n high with CLK stopped, through power-up and a brown-out | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
-| logic_testmode_exit | rst_n low from entry into test mode to 10 us after its exit, FORCE taken under the threshold and raised before the exit | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| logic_testmode_exit | rst_n low from entry into test mode to 10 us after its exit, FORCE taken under the threshold and raised, TEST_MODE lowered 1 us after CMP_OUT rises | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| io_divider_mid_trip | VDDIO falling trip at code 16 from ikat_iodiv's tap ratio against an exact 0.600 V, within a step of 2.750 V | 2.7483 | 2.7500 | 2.7510 | 2.736 to 2.764 | V | schematic |
+| io_monitor_corners | VDDIO falling trip, mid trim code, untrimmed; the trim range (2544 to 2970 mV) less 4 sigma at io_untrimmed_spread's limit | 2732 | 2750 | 2766 | 2724 to 2790 | mV | schematic, core extracted |
+| io_untrimmed_spread | untrimmed VDDIO falling trip, one sigma of the mismatch run, so 4 sigma and the corners lie inside the trim range (2544 to 2970 mV) | 35.82 |  | 35.82 | ≤ 45 | mV | schematic, core extracted |
+| io_trip_after_trim | VDDIO falling trip error from 2.750 V after a trim chosen at 27 C on the corner's process | -4.4 | -0.006345 | 3.347 | ±55 | mV | schematic, core extracted |
+| io_trip_after_trim_stretch (stretch) | VDDIO falling trip error after trim, within 1 % | -4.4 | -0.006345 | 3.347 | ±27.5 | mV | schematic, core extracted |
+| io_hysteresis | VDDIO rising minus falling trip | 49.24 | 49.8 | 50.74 | 30 to 70 | mV | schematic, core extracted |
+| io_single_edges | por_n edges while VDDIO ramps slowly through its trips, one falling and one rising | 2 | 2 | 2 | 2 |  | schematic, core extracted |
+| io_reset_delay | VDDIO 150 mV under its falling trip, stepped through 1 Ohm, to reset asserted | 0.06707 | 0.4029 | 0.6187 | ≤ 2 | us | schematic, core extracted |
+| io_replica_phase_margin | VDDIO comparator's replica loop, its Rh tap open, worse of hysteresis on and off | 55.26 | 59.07 | 62.16 | ≥ 55 | deg | schematic, core extracted |
+| power_orders | por_n edges beyond one release and one assertion in each power-up, both rail orders, VDDIO ramped in 10 us and 20 ms | 0 | 0 | 0 | ≤ 0 |  | schematic, core extracted |
+| io_power_up | VDDIO at release minus VDDIO at assertion with VCORE up first, so reset waits for VDDIO's rising trip and never releases on the way down | 51.96 | 52.67 | 53.61 | ≥ 0 | mV | schematic, core extracted |
+| cross_kick | raw decision edges of one channel while the other rail crosses both its trips, its own rail 12 mV above its falling trip | 0 | 0 | 0 | ≤ 0 |  | schematic, core extracted |
+| supply_current_both | current from VDDIO, idle, both channels | 21.68 | 21.68 | 21.68 | ≤ 25 | uA | schematic, core extracted |
+| model_agreement_io | model minus transistor VDDIO falling trip at the same corner and code | -0.3898 | -0.2345 | -0.1248 | ±10 | mV | model, from block runs with the core extracted |
+| model_io_trim | model VDDIO trip error after trim, worst over temperature and its mismatch samples | -33.17 | -33.17 | -26.04 | ±55 | mV | model, from block runs with the core extracted |
+| model_io_trim_stretch (stretch) | model VDDIO trip error after trim, within 1 % | -33.17 | -33.17 | -26.04 | ±27.5 | mV | model, from block runs with the core extracted |
+| logic_io_testmode_exit | rst_n low from entry into test mode with TEST_SEL high to 10 us after its exit, VDDIO swept under its trip and back, TEST_MODE lowered 1 us after CMP_OUT rises | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| logic_io_sweep | rst_n low while VDDIO is swept under its trip and back in test mode | 0 | 0 | 0 | ≤ 0 | us | schematic, core extracted, ikat_ctrl RTL in d_cosim |
+| io_testmode_trip | VDDIO falling trip read on cmp_io_raw in test mode (CMP_OUT with TEST_SEL high), minus the normal-mode VDDIO trip | -0.01119 | -0.002982 | -0.001592 | ±3 | mV | schematic, core extracted |
 | core_vbg | vbg of the drawn core at which va equals vb | 1.0358 | 1.0419 | 1.0452 | 1.025 to 1.06 | V | extracted layout |
 | ea_offset | systematic input offset of the drawn amplifier with vbg fed back through 5/7 | -1.104e-06 | -1.104e-06 | 0.0001313 | ±2 | mV | extracted layout |
 
