@@ -59,10 +59,11 @@ def measurement(setting):
         return float(np.trapezoid(plot[vector][inside], time[inside]) / np.ptp(time[inside])) * 1e6
 
     figures = {"iddio_ua": -average("i(vdd)"), "icore_ua": -average("i(vcore)")}
+    drawn = {name: average(f"i(v.xtop.v{name})") for name in blocks}
+    for name, current in drawn.items():
+        print(f"current: {name} draws {current:.3f} uA from VDDIO", flush=True)
     for share, names in SHARES.items():
-        figures[f"{share}_ua"] = sum(average(f"i(v.xtop.v{name})") for name in names)
-    for name in blocks:
-        print(f"current: {name} draws {average(f'i(v.xtop.v{name})'):.3f} uA from VDDIO", flush=True)
+        figures[f"{share}_ua"] = sum(drawn[name] for name in names)
     figures["por_n_v"] = float(plot["v(por_n)"][-1])
     return figures
 
