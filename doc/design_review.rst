@@ -369,8 +369,8 @@ are in the README's table, from the final CI run.
        80 to 174 us) and a fix would change the drawn core, so none is made.
      - startup prints vbg_min_v at every corner.
    * - V10
-     - The reset delay had no stated start or fall. From 1.32 V, a 100 ns
-       fall at ss and -40 C misses 2 us.
+     - The reset delay's start and fall were unstated. From 1.32 V, a 100 ns
+       fall at ss, -40 C and 3.6 V misses 2 us.
      - lesser
      - The datasheet states both and specifies the delay from 1.2 V.
      - reset_delay, logic_brownout_delay

@@ -28,7 +28,7 @@ ikat_levels: ok_hv, ok_io_hv ─► por_n; cmp_hv, cmp_io_hv ─► cmp_raw, cmp
 
 ## Results
 
-The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit fb57b7c with an empty HOME, on 2026-12-26: SIGNOFF PASS for both configurations, 57 of 57 rows of signoff/ikat.toml, every planted fault caught, in 2,409 s by its own count. The rows core_vbg and ea_offset come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Stretch rows gate nothing; the two that are missed stand in signoff/pending with their best figures. That run's CPU time was not counted, because .ci/run took `times` from a subshell and printed 0 core-minutes. A later run of `.ci/run` on a clean clone of commit 08e39aa with an empty HOME, with the same circuits and testbenches, gave each of these worst-case figures again to four digits, SIGNOFF PASS for both configurations, in 3,626 s and 418 core-minutes of CPU by its own count. That is over the budget of 30 minutes and 180 core-minutes (signoff/pending). The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
+The figures of signoff/ikat.toml below come from one run of `.ci/run` (`make check`, which runs `signoff run` on each configuration) on a clean clone of commit fb57b7c with an empty HOME, on 2026-12-26: SIGNOFF PASS for both configurations, 57 of 57 rows of signoff/ikat.toml, every planted fault caught, in 2,409 s by its own count. The rows core_vbg and ea_offset come from signoff/ikat_core.toml in the same run. The bandgap core and its amplifier (ikat_bgcore, ikat_ea) are simulated from their drawn layout, extracted with capacitance only (signoff's report calls every row "met on the schematic", since the other blocks are simulated from their schematics with estimated wire loads). "Corners" means tt, slow_cold (ss, 3.0 V, wcs passives) and fast_hot (ff, 3.6 V, bcs passives), each at -40, 27 and 125 C where the row asks. Stretch rows gate nothing; the two that are missed stand in signoff/pending with their best figures. That run's CPU time was not counted, because .ci/run took `times` from a subshell and printed 0 core-minutes. A later run of `.ci/run` on a clean clone of commit 08e39aa with an empty HOME, with the same circuits and testbenches, gave each of the 61 worst-case figures in signoff/ikat.toml's report again, to the digits the datasheet prints (the figures of signoff/ikat_core.toml were not compared), SIGNOFF PASS for both configurations, in 3,626 s and 418 core-minutes of CPU by its own count. That is over the budget of 30 minutes and 180 core-minutes (signoff/pending). The datasheet (doc/datasheet.md) has every row with its minimum, typical and maximum, and its plots, from the same run.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|

@@ -24,7 +24,7 @@ The trip is an npn13G2 bandgap's 0.600 V reference compared with a tap of an rhi
 
 When VDDIO comes up, the bias block holds reset until VDDIO is above about 2.6 V, the bias current flows, the reference is alive and a settle timer has run. por_n is then released once VCORE is above its rising trip and VDDIO is above its own (about 2.80 V), whichever rail comes up last. Either channel takes por_n low as soon as its rail falls below its falling trip. por_n reaches ikat_ctrl, whose two synchronising flip-flops and 6-bit counter release RST_N on the 66th rising edge of CLK after por_n rises (2 to synchronise and 64 to stretch). RST_N stays low while CLK is stopped, and it is never released by a counter that wakes in an unknown state, because por_n is low at power-up and clears every register.
 
-A brown-out of either rail takes por_n low within the reset delay in the table below, and ikat_ctrl takes RST_N low at once and clears its counter. The reset_delay and logic_brownout_delay rows are measured with VCORE falling in 1 us from 1.2 V (1.32 V at fast_hot) to 50 mV under its trip. A faster fall, or a fall from a rail above 1.2 V, takes longer. From 1.32 V, a fall within 100 ns at ss and -40 C asserts reset later than the specification's 2 us. por_n rises again 6 to 10 us after the rail is back above its rising trip. This delay is deliberate, so that a short glitch from a VDDIO step cannot release reset. RST_N then follows 66 clock edges later.
+A brown-out of either rail takes por_n low within the reset delay in the table below, and ikat_ctrl takes RST_N low at once and clears its counter. The reset_delay and logic_brownout_delay rows are measured with VCORE falling in 1 us from 1.2 V (1.32 V at fast_hot) to 50 mV under its trip. A faster fall, or a fall from a rail above 1.2 V, takes longer. From 1.32 V, a fall within 100 ns at ss, -40 C and 3.6 V of VDDIO asserts reset later than the specification's 2 us. por_n rises again 6 to 10 us after the rail is back above its rising trip. This delay is deliberate, so that a short glitch from a VDDIO step cannot release reset. RST_N then follows 66 clock edges later.
 
 ![Brown-out and release](plots/brown_out.png)
 
